@@ -1,0 +1,17 @@
+crudac typ bench
+* ------------------------------------------------------------------------------
+* typ.sp
+* Whole circuit over all 32 segments
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/whole_circuit.inc
+.model stimulus d_source(input_file="$ROOT/benches/typ.vec")
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 10n 159u 0 20n uic
+wrdata vout.txt v(vout)
+.endc
+.end

@@ -1,0 +1,136 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst
+.. Findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+====================
+crudac design review
+====================
+
+1. Scope
+========
+
+The plan of crudac was reviewed before any design work by reviewers who had
+only the requirements and the plan. Each finding below was worked as a
+concrete case, the plan was fixed, and the fix is held by a bench, a test or
+a row. The last column says whether that cover runs in CI now or belongs to a
+part that is not built yet (those parts stand in ``signoff/pending``).
+
+2. Findings
+===========
+
+The table lists each finding with its failing case, its severity, the fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - Cal-DAC polarity inverted: knot +16 at code 512 lowers VOUT by 1 mV,
+       4 LSB of error, and the cal step reads -62.5 uV.
+     - serious
+     - Each cell is steered to the sum node when its bit is low, against a
+       128-unit sink, so VOUT = V_tree + (Y + 1) step.
+     - Runs now: ``cal_step.step_uv`` printed with its sign; ``typ`` and
+       ``step`` with knots that vary and alternate in sign, where
+       ``benches/measure.py`` takes the in-run step as a magnitude so that an
+       inverted path shows as error (``tests/test_measure.py``).
+   * - 2
+     - PMOS input pairs cannot follow 0.712 V at ss, -40 C, 1.7 V with a
+       long channel (V_SG 1.04 V).
+     - serious
+     - Pairs of L 0.2 to 0.25 um with W.L of at least 100 um2 in weak
+       inversion, and a first-stage load that keeps the drains low at
+       0.2 V on ff, 105 C.
+     - Runs now: ``step.max_error_lsb`` at ss_cold and ff_hot with codes 1,
+       1022 and 1023; ``buffer_offset`` at every corner.
+   * - 3
+     - The V-to-I stacked the cal-DAC diode on the 0.712 V node, which
+       starves at ss, -40 C and collapses the cal step.
+     - serious
+     - The pass device carries R_vi's current alone, and NMOS copies sink the
+       diode current and form the half-scale sink.
+     - Runs now: ``cal_step.step_uv`` at ss_cold.
+   * - 4
+     - Transmission gates near 0.712 V at ss, -40 C could reach megohms, and
+       five in series could miss 4 us.
+     - serious
+     - Short-channel switches sized for on-resistance over 0.2 to 0.712 V at
+       ss, -40 C (the NMOS half carries across the whole range), and bridges
+       whose high level is the supply parameter.
+     - Runs now: ``step.settle_us`` at ss_cold for 0 to 1023.
+   * - 5
+     - Reset cleared the DAC register, so no tap closed and the output sat
+       8 mV low until the first update.
+     - serious
+     - Reset loads the decode of code 0 (taps 0 and 1, node 0, cal 128).
+     - Runs now: ``typ`` samples VOUT after reset, before the first update
+       (``reset_error_lsb``, part of ``max_error_lsb``). Later: the logic
+       bench's reset test.
+   * - 6
+     - The trim took code 1023 as tap 32, leaving a perfect part at -0.94 LSB.
+     - serious
+     - Tap 32 is rebuilt from codes 992 and 1023 and the mirrored fine pattern.
+     - Later: trim test on an ideal part and ``model.inl_within_0p75``.
+   * - 7
+     - About 290 flip-flops at 50 MHz draw some 375 uA that the analog supply
+       bench never sees.
+     - serious
+     - The row is the analog supply with the logic clock stopped, and the
+       flow's power is printed beside it.
+     - Runs now: ``supply.idd_ua``. Later: ``flow.power_uw``.
+   * - 8
+     - A weak-inversion pair slews only about 0.5 V/us at 1.5 MHz, half the
+       first budget.
+     - serious
+     - One microsecond of slew in the settling budget, and a faster output
+       stage for the 2 us stretch row.
+     - Runs now: ``step.settle_us`` at every corner.
+   * - 9
+     - Same-edge writes were undefined, and knot read-back above address 32
+       read past the array.
+     - minor
+     - Update with code_load moves the new code, a knot written on an update
+       edge acts at the next update, and read-back is 0 above 32.
+     - Runs now: ``typ`` and ``step`` write address 40 and convert after it.
+       Later: ``logic.failures`` and ``logic.reset_unknowns``.
+   * - 10
+     - The function benches' own error budget was 0.8 LSB at a 75 uV step.
+     - minor
+     - The expected correction uses the logic's integer arithmetic and the
+       cal step measured in the same run.
+     - Runs now: ``typ`` and ``step`` (``benches/measure.py``,
+       ``tests/test_sequence.py``).
+   * - 11
+     - dnl_growth_lsb can be negative, which a lone maximum refuses.
+     - minor
+     - The model bench lists it in as_printed.
+     - Later: a model test with a known negative answer.
+   * - 12
+     - Buffer O never reaches 0.712 V, and with both ends equal the fine
+       string carries no current.
+     - minor
+     - E on tap 32 and O on tap 31, each through its own switch.
+     - Runs now: ``buffer_offset.diff_mv``.
+   * - 13
+     - The DNL bound assumed knots differ by less than 32.
+     - minor
+     - The budget is restated and the cal step centred at 62.5 uV.
+     - Later: ``model.dnl_growth_lsb`` and the planted MSB fault.
+   * - 14
+     - The resistor unit sigma left out the head-mismatch term.
+     - minor
+     - Coarse units are 4 um wide.
+     - Later: untrimmed INL from the mismatch sweep.
+   * - 15
+     - The CI tally left out fault reruns and the core's own configuration.
+     - minor
+     - The tally is redone, and the bench clock runs only around writes and
+       updates.
+     - Runs now: the CI time printed by ``.ci/run``.
