@@ -10,8 +10,8 @@ crudac design review
 1. Scope
 ========
 
-The plan of crudac was reviewed before any design work by reviewers who had
-only the requirements and the plan. Each finding below was worked as a
+The plan of crudac was reviewed before any design work, with only the
+requirements and the plan as input. Each finding below was worked as a
 concrete case, the plan was fixed, and the fix is held by a bench, a test or
 a row. The last column says whether that cover runs in CI now or belongs to a
 part that is not built yet (those parts stand in ``signoff/pending``).

@@ -42,7 +42,44 @@ res_high_po and cap_mim_m3_1, one block a file.
 
 ## 2. Results
 
-RESULTS
+Every row of the locked limits is listed below with its worst figure and
+corner, the figures at the other corners, and its status. The figures come
+from run CI-1, the `signoff run signoff/crudac.toml` inside `.ci/run` on a
+clean clone of commit 1535e28 (2026-12-19, 366 s on 8 cores), and are taken
+from its `spec/values.csv`. Every measured figure is from the schematic
+(transistors with estimated wire loads); nothing is extracted yet. Corners
+are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and
+ff_hot (1.9 V, 105 C).
+
+| row | limit | worst figure | other corners | status |
+|---|---|---|---|---|
+| function_typ | at most 1 LSB | 0.051 LSB, tt | (tt only) | met |
+| function_corners | at most 1 LSB | 0.091 LSB, ff_hot | tt 0.048, ss_cold 0.036, ss_hot 0.074 | met |
+| settling | at most 4 us | 0.711 us, ff_hot | tt 0.688, ss_cold 0.665, ss_hot 0.711 | met |
+| settling_stretch | at most 2 us | 0.711 us, ff_hot | as settling | met (stretch) |
+| cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
+| buffer_offset_sigma | sigma at most 2 mV, 20 samples | 1.50 mV, ss_cold | tt 1.46, ss_hot 1.41, ff_hot 1.41 | met |
+| supply_current | at most 300 uA | 178.0 uA, tt | (tt only) | met |
+| inl_trimmed_yield | at least 0.9 | not measured | | pending, model and trim not built |
+| inl_trimmed | at most 1.5 LSB | not measured | | pending, model and trim not built |
+| inl_trimmed_stretch | at most 0.5 LSB | not measured | | stretch, model and trim not built |
+| inl_untrimmed | reported only | not measured | | stretch, model not built |
+| dnl_kept | at most 0.15 LSB | not measured | | pending, model and trim not built |
+| model_agreement | at most 0.2 LSB | not measured | | pending, model not built |
+| tapbuf_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
+| outamp_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
+| vtoi_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
+| logic_failures | 0 | not measured | | pending, logic bench not built |
+| logic_reset_unknowns | 0 | not measured | | pending, reset test not built |
+| flow_violations | 0 | not measured | | pending, flow not built |
+| flow_setup_slack | at least 0 ns | not measured | | pending, flow not built |
+| flow_hold_slack | at least 0 ns | not measured | | pending, flow not built |
+| flow_period | at most 20 ns | not measured | | pending, flow not built |
+
+The planted fault `tests/faults/rvi_32_units.patch` (R_vi drawn as 32 units)
+fails the cal_step row in the same run. The whole circuit also starts from a
+supply ramp in typ and step, and the typ bench samples the output after reset,
+before the first update (within the function_typ figure).
 
 ## 3. Use
 
@@ -63,11 +100,11 @@ The project needs `signoff`, the sign-off command installed on the chip
 machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator and
 the sky130A PDK under `$PDK_ROOT`. Only the last line SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which
-CI prints. The locked limits `signoff/crudac.limits.toml` are included
+CI prints, and no release is cut while a binding row stands there. The locked limits `signoff/crudac.limits.toml` are included
 unchanged by `signoff/crudac.toml`.
 
-The Python packages are numpy, scipy, pytest and matplotlib, all installed
-from PyPI by `.ci/run`.
+The Python packages are numpy, pytest and matplotlib, installed from PyPI by
+`.ci/run`. scipy joins them with the trim.
 
 ## 5. Files
 
