@@ -29,7 +29,7 @@ xbufe even e ib_e vdd 0 crudac_tapbuf
 xbufo odd  o ib_o vdd 0 crudac_tapbuf
 xfine e o 0 0 0 0 0 0 tree vdd 0 crudac_fine
 * output amplifier as the tree's load
-xout tree sum vout ib_out vdd 0 crudac_outamp
+xout tree sum vout ib_out vdd vdd 0 crudac_outamp
 cload vout 0 {cload}
 
 .control

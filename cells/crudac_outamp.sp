@@ -2,7 +2,7 @@
 * crudac_outamp.sp
 * Output amplifier, folded-cascode two-stage Miller, unity gain
 * ------------------------------------------------------------------------------
-.subckt crudac_outamp inp sum out ib vdd vss
+.subckt crudac_outamp inp sum out ib hold_n vdd vss
 
 * bias
 XP0    ib      ib      vdd     vdd     sky130_fd_pr__pfet_01v8 w=20    l=1    nf=8   ad=2.9     as=3.625   pd=22.32   ps=27.9    $ weak inversion, low tail headroom
@@ -27,6 +27,9 @@ XP7    mb      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=8     l=4    nf
 * output stage
 XN6    out     o1      vss     vss     sky130_fd_pr__nfet_01v8 w=60    l=0.5  nf=12  ad=8.7     as=10.15   pd=63.48   ps=74.06   $ wide, saturated down to 0.2 V
 XP8    out     ib      vdd     vdd     sky130_fd_pr__pfet_01v8 w=180   l=1    nf=72  ad=26.1    as=26.825  pd=200.88  ps=206.46  $ 9x diode, slews 20 pF at 1 V/us
+
+* hold, first-stage output to vdd so that the output device pulls VOUT to ground
+XP9    o1      hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=2     l=0.25 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ charges the Miller node in 0.1 us, L 0.25 um for low leakage
 
 * compensation
 XR0    o1      rz      vss     sky130_fd_pr__res_high_po w=1    l=22   $ zero near the output pole
