@@ -7,11 +7,14 @@
 * tap switch
 *==============================================================================
 .subckt crudac_coarse_sw tap bus sel vdd vss
-xinvn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, gate load only
-xinvp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for equal edges
-xsn   tap sel bus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 9 kohm at 0.712 V, ss, -40 C
-xsp   tap selb bus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches n charge, weak below 0.7 V
-cwb   selb vss 2f   $ wire estimate
+* minimum, gate load only
+xinvn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2x for equal edges
+xinvp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 9 kohm at 0.712 V, ss, -40 C
+xsn   tap sel bus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matches n charge, weak below 0.7 V
+xsp   tap selb bus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends crudac_coarse_sw
 
 *==============================================================================
@@ -22,43 +25,44 @@ cwb   selb vss 2f   $ wire estimate
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + even odd vdd vss
 
-* end dummies
-xrdl vrefl vrefl vss sky130_fd_pr__res_high_po w=4 l=19   $ shorted dummy, edge etch
-xrdh vrefh vrefh vss sky130_fd_pr__res_high_po w=4 l=19   $ shorted dummy, edge etch
+* end dummies, shorted, for edge etch
+xrdl vrefl vrefl vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xrdh vrefh vrefh vss sky130_fd_pr__res_high_po w=5.73 l=27.76
 
 * string units
-xr1   vrefl t1    vss sky130_fd_pr__res_high_po w=4 l=19   $ 1.6 kohm, W 4 um for 0.44 % sigma
-xr2      t1 t2    vss sky130_fd_pr__res_high_po w=4 l=19
-xr3      t2 t3    vss sky130_fd_pr__res_high_po w=4 l=19
-xr4      t3 t4    vss sky130_fd_pr__res_high_po w=4 l=19
-xr5      t4 t5    vss sky130_fd_pr__res_high_po w=4 l=19
-xr6      t5 t6    vss sky130_fd_pr__res_high_po w=4 l=19
-xr7      t6 t7    vss sky130_fd_pr__res_high_po w=4 l=19
-xr8      t7 t8    vss sky130_fd_pr__res_high_po w=4 l=19
-xr9      t8 t9    vss sky130_fd_pr__res_high_po w=4 l=19
-xr10     t9 t10   vss sky130_fd_pr__res_high_po w=4 l=19
-xr11    t10 t11   vss sky130_fd_pr__res_high_po w=4 l=19
-xr12    t11 t12   vss sky130_fd_pr__res_high_po w=4 l=19
-xr13    t12 t13   vss sky130_fd_pr__res_high_po w=4 l=19
-xr14    t13 t14   vss sky130_fd_pr__res_high_po w=4 l=19
-xr15    t14 t15   vss sky130_fd_pr__res_high_po w=4 l=19
-xr16    t15 t16   vss sky130_fd_pr__res_high_po w=4 l=19
-xr17    t16 t17   vss sky130_fd_pr__res_high_po w=4 l=19
-xr18    t17 t18   vss sky130_fd_pr__res_high_po w=4 l=19
-xr19    t18 t19   vss sky130_fd_pr__res_high_po w=4 l=19
-xr20    t19 t20   vss sky130_fd_pr__res_high_po w=4 l=19
-xr21    t20 t21   vss sky130_fd_pr__res_high_po w=4 l=19
-xr22    t21 t22   vss sky130_fd_pr__res_high_po w=4 l=19
-xr23    t22 t23   vss sky130_fd_pr__res_high_po w=4 l=19
-xr24    t23 t24   vss sky130_fd_pr__res_high_po w=4 l=19
-xr25    t24 t25   vss sky130_fd_pr__res_high_po w=4 l=19
-xr26    t25 t26   vss sky130_fd_pr__res_high_po w=4 l=19
-xr27    t26 t27   vss sky130_fd_pr__res_high_po w=4 l=19
-xr28    t27 t28   vss sky130_fd_pr__res_high_po w=4 l=19
-xr29    t28 t29   vss sky130_fd_pr__res_high_po w=4 l=19
-xr30    t29 t30   vss sky130_fd_pr__res_high_po w=4 l=19
-xr31    t30 t31   vss sky130_fd_pr__res_high_po w=4 l=19
-xr32    t31 vrefh vss sky130_fd_pr__res_high_po w=4 l=19
+* 1.65 kohm at tt, the kit's widest drawn width, unit sigma 0.18 %
+xr1    vrefl t1    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr2       t1 t2    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr3       t2 t3    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr4       t3 t4    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr5       t4 t5    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr6       t5 t6    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr7       t6 t7    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr8       t7 t8    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr9       t8 t9    vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr10      t9 t10   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr11     t10 t11   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr12     t11 t12   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr13     t12 t13   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr14     t13 t14   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr15     t14 t15   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr16     t15 t16   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr17     t16 t17   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr18     t17 t18   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr19     t18 t19   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr20     t19 t20   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr21     t20 t21   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr22     t21 t22   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr23     t22 t23   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr24     t23 t24   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr25     t24 t25   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr26     t25 t26   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr27     t26 t27   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr28     t27 t28   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr29     t28 t29   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr30     t29 t30   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr31     t30 t31   vss sky130_fd_pr__res_high_po w=5.73 l=27.76
+xr32     t31 vrefh vss sky130_fd_pr__res_high_po w=5.73 l=27.76
 
 * tap switches, even and odd buses
 xs0   vrefl even sel0  vdd vss crudac_coarse_sw
@@ -94,39 +98,4 @@ xs29    t29 odd  sel29 vdd vss crudac_coarse_sw
 xs30    t30 even sel30 vdd vss crudac_coarse_sw
 xs31    t31 odd  sel31 vdd vss crudac_coarse_sw
 xs32  vrefh even sel32 vdd vss crudac_coarse_sw
-
-* wire estimates
-cw1      t1 vss 4f
-cw2      t2 vss 4f
-cw3      t3 vss 4f
-cw4      t4 vss 4f
-cw5      t5 vss 4f
-cw6      t6 vss 4f
-cw7      t7 vss 4f
-cw8      t8 vss 4f
-cw9      t9 vss 4f
-cw10    t10 vss 4f
-cw11    t11 vss 4f
-cw12    t12 vss 4f
-cw13    t13 vss 4f
-cw14    t14 vss 4f
-cw15    t15 vss 4f
-cw16    t16 vss 4f
-cw17    t17 vss 4f
-cw18    t18 vss 4f
-cw19    t19 vss 4f
-cw20    t20 vss 4f
-cw21    t21 vss 4f
-cw22    t22 vss 4f
-cw23    t23 vss 4f
-cw24    t24 vss 4f
-cw25    t25 vss 4f
-cw26    t26 vss 4f
-cw27    t27 vss 4f
-cw28    t28 vss 4f
-cw29    t29 vss 4f
-cw30    t30 vss 4f
-cw31    t31 vss 4f
-cwe    even  vss 60f
-cwo    odd   vss 60f
 .ends crudac_coarse
