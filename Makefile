@@ -9,10 +9,12 @@ COSIM   := build/cosim/crudac_cosim.so
 RTL     := rtl/crudac_cosim.sv rtl/crudac_logic.sv
 SEQUENCES := benches/typ.vec benches/typ.json benches/step.vec benches/step.json
 TYP_RUN := build/signoff/crudac.sim.typ/spec/typ/tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/gds/crudac_core.gds
 
-.PHONY: all cosim sequences typ test pytest signoff clean
+.PHONY: all cosim sequences typ gds core layout-png test pytest signoff clean
 
-all: cosim
+all: cosim gds
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -41,6 +43,21 @@ $(SEQUENCES) &: benches/sequence.py
 typ: $(COSIM) $(SEQUENCES)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 	$(PYTHON) doc/plot_vout.py $(TYP_RUN)/vout.txt benches/typ.json build/typ_vout.png
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# gds only draws, so a patched layout script is rebuilt by it alone.
+gds:
+	rm -f $(CORE_GDS) && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core_gds.log 2>&1
+	@test -s $(CORE_GDS) || { tail -n 20 build/core_gds.log; exit 1; }
+
+core: gds
+	$(SIGNOFF) run signoff/core.toml -j 2 | tee build/core.signoff.log
+
+layout-png: gds
+	$$PYTHON_EXE doc/plot_layout.py $(CORE_GDS) doc/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

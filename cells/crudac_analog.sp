@@ -12,15 +12,11 @@
 * bias
 xbias ibias ib_e ib_o ib_out ib_vtoi vdd vss crudac_bias
 
-* coarse string
-xcoarse vrefh vrefl
+* coarse string, tap switches and tap buffers
+xcore vrefh vrefl
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ even odd vdd vss crudac_coarse
-
-* tap buffers
-xbufe even e ib_e vdd vss crudac_tapbuf
-xbufo odd  o ib_o vdd vss crudac_tapbuf
++ ib_e ib_o even odd e o vdd vss crudac_core
 
 * fine string and tree
 xfine e o fsel0 fsel1 fsel2 fsel3 fsel4 ftop tree vdd vss crudac_fine

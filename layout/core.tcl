@@ -278,23 +278,26 @@ for {set j -1} {$j <= $units} {incr j} {
 source $tapbuf_script
 tapbuf_draw
 
-# Buffer pin positions are read from the drawn cell, so the wiring follows it.
+# Pin and rail positions are read from the drawn cell, so the wiring follows it.
 load crudac_tapbuf
 select top cell
 set buffer_box [box values]
+set fixed [property FIXED_BBOX]
+if {$fixed ne ""} {set buffer_box $fixed}
 set buffer_pins [dict create]
 foreach name {in out ib vdd vss} {
   findlabel $name
   set b [box values]
-  dict set buffer_pins $name [list [expr {([lindex $b 0] + [lindex $b 2]) * 0.0025}] \
-                                   [expr {([lindex $b 1] + [lindex $b 3]) * 0.0025}]]
+  dict set buffer_pins $name [lmap v $b {expr {$v * 0.005}}]
 }
 select clear
 load crudac_core
 box values 0 0 0 0
-set buffer_width [expr {[lindex $buffer_box 2] * 0.005}]
+set buffer_width [expr {([lindex $buffer_box 2] - [lindex $buffer_box 0]) * 0.005}]
 
-# E left of the string, O right of it and mirrored about the string's centre
+# E left of the string, O right of it and mirrored about the string's centre.
+# The vss rails of both buffers line up with the switch row's.
+set buffer_y [lindex $vss_rail 0]
 set string_x0 [expr {-$res_w / 2}]
 set string_x1 [expr {$last * $res_pitch + $res_w / 2}]
 set e_x [expr {$string_x0 - $buffer_gap - $buffer_width}]
@@ -302,25 +305,37 @@ set o_x [expr {$string_x1 + $buffer_gap + $buffer_width}]
 place crudac_tapbuf $e_x $buffer_y
 place crudac_tapbuf $o_x $buffer_y h
 
+# pin box in the core's frame: x0 y0 x1 y1
 proc buffer_pin {side name} {
   global e_x o_x buffer_y buffer_pins
-  lassign [dict get $buffer_pins $name] px py
-  if {$side eq "e"} {return [list [expr {$e_x + $px}] [expr {$buffer_y + $py}]]}
-  return [list [expr {$o_x - $px}] [expr {$buffer_y + $py}]]
+  lassign [dict get $buffer_pins $name] x0 y0 x1 y1
+  if {$side eq "e"} {
+    return [list [expr {$e_x + $x0}] [expr {$buffer_y + $y0}] [expr {$e_x + $x1}] [expr {$buffer_y + $y1}]]
+  }
+  return [list [expr {$o_x - $x1}] [expr {$buffer_y + $y0}] [expr {$o_x - $x0}] [expr {$buffer_y + $y1}]]
 }
-puts "buffer pins $buffer_pins width $buffer_width"
 
-# buses along the switch row
-lassign [buffer_pin e in] ex ey
-lassign [buffer_pin o in] ox oy
-set bus_x1 [expr {[tap_x $units] + $col_dx}]
+proc pin_centre {box} {
+  lassign $box x0 y0 x1 y1
+  return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+# Buffer inputs leave the bottom edge and turn up in metal3 in the gap
+# between each buffer and the string, then join their bus.
+set under_y [expr {$buffer_y - 2.5}]
+set gap_e [expr {$string_x0 - $buffer_gap / 2 - 0.8}]
+set gap_o [expr {$string_x1 + $buffer_gap / 2 + 0.8}]
 set bus_x0 [expr {[tap_x 0] + $col_dx}]
-hline metal3 $track_even $ex $bus_x1 $track_w
-hline metal3 $track_odd  $bus_x0 $ox $track_w
-vline metal2 $ex $ey $track_even
-via2 $ex $track_even
-vline metal2 $ox $oy $track_odd
-via2 $ox $track_odd
+set bus_x1 [expr {[tap_x $units] + $col_dx}]
+foreach {side gx track} [list e $gap_e $track_even o $gap_o $track_odd] {
+  lassign [pin_centre [buffer_pin $side in]] x y
+  vline metal2 $x $under_y $y 0.36
+  via2 $x $under_y
+  hline metal3 $under_y $x $gx $track_w
+  vline metal3 $gx $under_y $track $track_w
+}
+hline metal3 $track_even $gap_e $bus_x1 $track_w
+hline metal3 $track_odd  $bus_x0 $gap_o $track_w
 box values [on_grid [expr {$bus_x1 - 0.5}]]um [on_grid [expr {$track_even - 0.2}]]um [on_grid $bus_x1]um [on_grid [expr {$track_even + 0.2}]]um
 label even c metal3
 port make
@@ -328,29 +343,31 @@ box values [on_grid $bus_x0]um [on_grid [expr {$track_odd - 0.2}]]um [on_grid [e
 label odd c metal3
 port make
 
-# outputs and bias inputs
+# outputs and bias inputs, labelled on stubs below the bottom edge
 foreach {side out ib} {e e ib_e o o ib_o} {
-  lassign [buffer_pin $side out] x y
-  pin $out metal2 $x $y
-  lassign [buffer_pin $side ib] x y
-  pin $ib metal2 $x $y
-}
-
-# supplies: metal1 rails across the switch row to each buffer's pins
-set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}]
-set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
-foreach side {e o} {
-  foreach {net y} [list vdd $vdd_y vss $vss_y] {
-    lassign [buffer_pin $side $net] px py
-    set x0 [expr {$side eq "e" ? $px : $row_x1}]
-    set x1 [expr {$side eq "e" ? $row_x0 : $px}]
-    hline metal1 $y $x0 $x1 0.17
-    via1 $px $y
-    vline metal2 $px $py $y
+  foreach {name port} [list out $out ib $ib] {
+    lassign [pin_centre [buffer_pin $side $name]] x y
+    vline metal2 $x [expr {$buffer_y - 1.0}] $y 0.36
+    pin $port metal2 $x [expr {$buffer_y - 0.8}] 0.36
   }
 }
+
+# supplies: the vss rails abut, vdd comes down the gap in metal2
+set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}]
+set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
+foreach {side edge gx} [list e [expr {$e_x + $buffer_width}] [expr {$gap_e + 1.2}] \
+                             o [expr {$o_x - $buffer_width}] [expr {$gap_o - 1.2}]] {
+  lassign [buffer_pin $side vss] x0 y0 x1 y1
+  rect metal1 [expr {min($edge, $row_x0)}] [lindex $vss_rail 0] [expr {max($edge, $row_x1)}] [lindex $vss_rail 1]
+  lassign [buffer_pin $side vdd] x0 y0 x1 y1
+  set ym [expr {($y0 + $y1) / 2}]
+  rect metal1 [expr {min($edge, $gx)}] $y0 [expr {max($edge, $gx)}] $y1
+  via1 $gx $ym
+  vline metal2 $gx $vdd_y $ym 0.4
+  via1 $gx $vdd_y
+  hline metal1 $vdd_y $gx [expr {$side eq "e" ? $row_x0 : $row_x1}] 0.17
+}
 rect metal1 $row_x0 [lindex $vdd_rail 0] $row_x1 [lindex $vdd_rail 1]
-rect metal1 $row_x0 [lindex $vss_rail 0] $row_x1 [lindex $vss_rail 1]
 box values [on_grid $row_x0]um [on_grid [lindex $vdd_rail 0]]um [on_grid [expr {$row_x0 + 0.5}]]um [on_grid [lindex $vdd_rail 1]]um
 label vdd c metal1
 port make
