@@ -6,7 +6,7 @@
 #==============================================================================
 # sizes (um)
 #==============================================================================
-set units        32
+set string_units 32
 set res_w        5.73
 set res_l        27.76
 set res_pitch    6.73
@@ -24,18 +24,10 @@ set track_even   6.3
 set track_odd    7.7
 set pin_y        -5.0
 set buffer_gap   4.0
-set buffer_y     -4.0
 
-if {![info exists tapbuf_script]} {set tapbuf_script layout/tapbuf.tcl}
-if {![info exists gds_path]} {set gds_path build/gds/crudac_core.gds}
-
-# Magic writes its scratch cells to the working folder, so work in build/.
-set tapbuf_script [file normalize $tapbuf_script]
-set gds_path [file normalize $gds_path]
-file mkdir build/magic
-cd build/magic
-foreach f [glob -nocomplain *.mag *.ext] {file delete $f}
-set device_count 0
+set tapbuf_script layout/tapbuf.tcl
+set gds_path      build/gds/crudac_core.gds
+set device_count  0
 
 #==============================================================================
 # generator geometry (um from device centre)
@@ -145,7 +137,7 @@ set pi_cell  [device sky130_fd_pr__pfet_01v8 w $inv_p_w l $fet_l nf 1 guard 1 to
 # sits in column k and the string folds at every column, so even taps join at
 # the bottom heads and odd taps at the top heads, each in the gap to the right
 # of its column.
-set last [expr {$units + 1}]
+set last [expr {$string_units + 1}]
 set head_bot [expr {$res_y - ($head_in + $head_out) / 2}]
 set head_top [expr {$res_y + ($head_in + $head_out) / 2}]
 
@@ -163,7 +155,7 @@ proc tap_y {j} {
   return [expr {$j % 2 ? $head_top : $head_bot}]
 }
 
-for {set j 0} {$j <= $units} {incr j} {
+for {set j 0} {$j <= $string_units} {incr j} {
   set x [tap_x $j]
   set y [tap_y $j]
   rect metal1 [expr {$x - $res_pitch / 2 + $head_x - 0.3}] [expr {$y - 0.8}] \
@@ -253,21 +245,21 @@ proc tap_switch {j xc} {
 }
 
 set col_dx [expr {$pair_dx + $sd_dx}]
-for {set j 0} {$j <= $units} {incr j} {
+for {set j 0} {$j <= $string_units} {incr j} {
   tap_switch $j [expr {[tap_x $j] + $col_dx}]
 }
 
 # rails, wells and ring contacts
 set row_x0 [expr {[tap_x 0] + $col_dx - $pair_dx - 1.2}]
-set row_x1 [expr {[tap_x $units] + $col_dx + $pair_dx + 1.2}]
+set row_x1 [expr {[tap_x $string_units] + $col_dx + $pair_dx + 1.2}]
 rect nwell $row_x0 [expr {$row_p - $ps_well}] $row_x1 [expr {$row_p + $ps_well}]
 rect locali $row_x0 [lindex $vdd_li 0] $row_x1 [lindex $vdd_li 1]
 rect locali $row_x0 [lindex $vss_rail 0] $row_x1 [lindex $vss_rail 1]
 
-for {set j -1} {$j <= $units} {incr j} {
+for {set j -1} {$j <= $string_units} {incr j} {
   set x [expr {[tap_x $j] + $col_dx + $res_pitch / 2}]
   if {$j < 0} {set x [expr {$row_x0 + 0.3}]}
-  if {$j == $units} {set x [expr {$row_x1 - 0.3}]}
+  if {$j == $string_units} {set x [expr {$row_x1 - 0.3}]}
   mcon $x [expr {([lindex $vdd_li 0] + [lindex $vdd_li 1]) / 2}]
   mcon $x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
 }
@@ -326,7 +318,7 @@ set under_y [expr {$buffer_y - 2.5}]
 set gap_e [expr {$string_x0 - $buffer_gap / 2 - 0.8}]
 set gap_o [expr {$string_x1 + $buffer_gap / 2 + 0.8}]
 set bus_x0 [expr {[tap_x 0] + $col_dx}]
-set bus_x1 [expr {[tap_x $units] + $col_dx}]
+set bus_x1 [expr {[tap_x $string_units] + $col_dx}]
 foreach {side gx track} [list e $gap_e $track_even o $gap_o $track_odd] {
   lassign [pin_centre [buffer_pin $side in]] x y
   vline metal2 $x $under_y $y 0.36
@@ -379,7 +371,8 @@ port make
 # write
 #==============================================================================
 select top cell
-puts "crudac_core: [box width] x [box height] (internal units)"
+lassign [box values] x0 y0 x1 y1
+puts [format "crudac_core: %.2f x %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
 file mkdir [file dirname $gds_path]
 gds write $gds_path
 quit -noprompt
