@@ -6,6 +6,9 @@
 #==============================================================================
 # sizes (um)
 #==============================================================================
+# The kit's generator draws res_high_po only at its fixed widths and forces
+# any other width to its own, so the unit is the 5.73 um device at the resistance
+# of the former 4 um unit.
 set string_units 32
 set res_w        5.73
 set res_l        27.76
@@ -99,7 +102,7 @@ proc pin {name layer x y {size 0.3}} {
   port make
 }
 
-# one generated cell, placed by its origin
+# kit generator cell, drawn once in a scratch cell
 proc device {gen args} {
   global device_count
   incr device_count
@@ -112,6 +115,7 @@ proc device {gen args} {
   return $name
 }
 
+# instance placed by its origin
 proc place {cell x y {orient ""}} {
   if {$orient eq ""} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
