@@ -49,26 +49,26 @@ save v(vout)
 
 * logic first
 alter @efirst[gain] = 1
-tran 0.1u 16u 0 0.1u
+tran 0.1u 16u 0 0.25u
 meas tran ramp_first max v(vout)
-dc vvdd 0 1.9 0.02
+dc vvdd 0 1.9 0.1
 meas dc sweep_first max v(vout)
 
 * logic with the supply
 alter @efirst[gain] = 0
 alter @efollow[gain] = 1
-tran 0.1u 16u 0 0.1u
+tran 0.1u 16u 0 0.25u
 meas tran ramp_follow max v(vout)
-dc vvdd 0 1.9 0.02
+dc vvdd 0 1.9 0.1
 meas dc sweep_follow max v(vout)
 
 * logic unpowered, every input low
 alter @efollow[gain] = 0
 alter @elate[gain] = 1
-tran 0.1u 66u 0 0.1u
+tran 0.1u 66u 0 0.25u
 meas tran ramp_late max v(vout)
 meas tran final_late avg v(vout) from=63u to=66u
-dc vvdd 0 1.9 0.02
+dc vvdd 0 1.9 0.1
 meas dc sweep_late max v(vout)
 
 let peak = ramp_first

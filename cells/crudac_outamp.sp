@@ -21,8 +21,8 @@ XN2    fa      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=11.2  l=4.5  nf
 XN3    fb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=11.2  l=4.5  nf=5   ad=1.9488  as=1.9488  pd=15.18   ps=15.18   $ W/L = 2.5, saturated at 0.2 V
 XN4    o1      nc      fa      vss     sky130_fd_pr__nfet_01v8 w=10    l=1    nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ weak inversion, L = 1 um for gain
 XN5    mb      nc      fb      vss     sky130_fd_pr__nfet_01v8 w=10    l=1    nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ weak inversion, L = 1 um for gain
-XP6    o1      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=8     l=4    nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ long, low gm/I for offset
-XP7    mb      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=8     l=4    nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ long, low gm/I for offset
+XP6    o1      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=20    l=1    nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ L 1 um, V_SG near 1 V keeps the cascodes in saturation down to 1.25 V
+XP7    mb      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=20    l=1    nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ matches XP6, W.L 20 um2 for offset
 
 * output stage
 XN6    out     o1      vss     vss     sky130_fd_pr__nfet_01v8 w=60    l=0.5  nf=12  ad=8.7     as=10.15   pd=63.48   ps=74.06   $ wide, saturated down to 0.2 V

@@ -33,10 +33,10 @@ XN3    fb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=11.2  l=9    nf
 XN4    o1      nc      fa      vss     sky130_fd_pr__nfet_01v8 w=10    l=1    nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
 * weak inversion, L of 1 um for gain
 XN5    mb      nc      fb      vss     sky130_fd_pr__nfet_01v8 w=10    l=1    nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
-* area and low gm/I for offset
-XP6    o1      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=8     l=4    nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-* area and low gm/I for offset
-XP7    mb      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=8     l=4    nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
+* L of 1 um, so V_SG stays near 1 V and the cascodes keep headroom down to 1.25 V
+XP6    o1      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=20    l=1    nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16
+* matches XP6, W.L of 20 um2 for offset
+XP7    mb      mb      vdd     vdd     sky130_fd_pr__pfet_01v8 w=20    l=1    nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16
 
 * output stage
 * W/L of 12, saturated down to 0.2 V

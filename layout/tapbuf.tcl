@@ -22,8 +22,8 @@ namespace eval tapbuf {
     variable xp8_nf      16
 
     # PMOS mirror XP6, XP7
-    variable mirror_w    4.0
-    variable mirror_l    4.0
+    variable mirror_w    10.0
+    variable mirror_l    1.0
     variable xp6_nf      2
     variable xp7_nf      2
 
