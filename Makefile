@@ -55,6 +55,8 @@ gds:
 
 core: gds
 	$(SIGNOFF) run signoff/core.toml -j 2 | tee build/core.signoff.log
+	@cat build/signoff/core/spec/table.md
+	@tail -n 1 build/core.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 layout-png: gds
 	$$PYTHON_EXE doc/plot_layout.py $(CORE_GDS) doc/core_layout.png

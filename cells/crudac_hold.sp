@@ -5,7 +5,7 @@
 .subckt crudac_hold ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ vout hold_n vdd vss
++ even odd vout hold_n vdd vss
 
 *==============================================================================
 * bias from the input diode
@@ -78,15 +78,29 @@ XNH1   hold_n  idle_n  vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf
 XPH2   mid0    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=4    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPH0   mid1    slow_n  mid0    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPH1   hold_n  idle_n  mid1    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-* release ramp, about 0.12 V/us, so the amplifier leaves its hold in regulation
-XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=24    l=20   nf=1   ad=6.96    as=6.96    pd=48.58   ps=48.58
+* release ramp, about 0.2 V/us, lets go of VOUT, then the amplifier, then the buses
+XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=20    l=15   nf=1   ad=5.8     as=5.8     pd=40.58   ps=40.58
 
 *==============================================================================
 * output clamp
 *==============================================================================
-* skewed inverter, lets go at hold_n near 0.5 V, well before the amplifier does
-XPV0   clamp   hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-XNV1   clamp   hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
+* NAND of detect and hold_n. detect is held at ground by the bias sink at
+* any supply below one V_SG, so the clamp is on from the first tenths of a
+* volt, and lets go at hold_n near 0.5 V, well before the amplifier does.
+XPV0   clamp   detect  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42  l=1    nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPV1   clamp   hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XNV1   clamp   hold_n  mid4    vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
+XNV2   mid4    detect  vss     vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * holds VOUT from the first tenths of a volt, before any amplifier is biased
 XNV0   vout    clamp   vss     vss     sky130_fd_pr__nfet_01v8 w=10    l=0.15 nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
+
+*==============================================================================
+* bus clamps
+*==============================================================================
+* high threshold, near vdd less one V_TP, so the buses go last
+XPU0   bus_hold hold_n vdd     vdd     sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58
+XNU0   bus_hold hold_n vss     vss     sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* tap buses near ground, so every amplifier already follows 0 V when its hold ends; L 1 um for leakage
+XNE0   even    bus_hold vss    vss     sky130_fd_pr__nfet_01v8 w=20    l=1    nf=4   ad=2.9     as=3.625   pd=22.32   ps=27.9
+XNE1   odd     bus_hold vss    vss     sky130_fd_pr__nfet_01v8 w=20    l=1    nf=4   ad=2.9     as=3.625   pd=22.32   ps=27.9
 .ends crudac_hold

@@ -11,7 +11,10 @@ crudac design review
 ========
 
 The plan of crudac was reviewed before any design work, with only the
-requirements and the plan as input. Each finding below was worked as a
+requirements and the plan as input. The whole circuit on first-cut
+transistors was then read as netlists and waveforms at the locked corners
+and at six crossed corners, and the plan for corners, the drawn core, the
+model and the trim was read once more (findings 16 to 27). Each finding below was worked as a
 concrete case, the plan was fixed, and the fix is held by a bench, a test or
 a row. The last column says whether that cover runs in CI now or belongs to a
 part that is not built yet (those parts stand in ``signoff/pending``).
@@ -134,3 +137,106 @@ the run that covers it.
      - The tally is redone, and the bench clock runs only around writes and
        updates.
      - Runs now: the CI time printed by ``.ci/run``.
+   * - 16
+     - Power-up overshoot: during a 5 us supply ramp VOUT peaked at 1.20 V
+       (tt) and 1.31 V (ss, -40 C, low resistors), because the tap buffers
+       and the output amplifier drove their outputs up before their first
+       stages were biased.
+     - serious
+     - The cell ``crudac_hold`` holds the output amplifier's first-stage
+       output at the supply, so its own output device holds VOUT at ground,
+       and clamps VOUT directly below the detector trip. It releases on a
+       0.12 V/us ramp once the supply detector trips and a tap is selected.
+       The amplifiers' PMOS mirrors moved to L 1 um so that the DAC is
+       accurate from the detector trip upwards.
+     - Runs now: ``powerup.peak_v`` (row ``powerup_peak``, at most 0.25 V)
+       at every locked corner, 1 us ramp and DC sweep, in three cases; the
+       crossed corners in the corner table.
+   * - 17
+     - The bridges' high level is the final supply from time zero, which
+       hides the order in which the host logic and the analog supply come
+       up.
+     - serious
+     - The powerup bench drives the reset decode before the supply, with the
+       supply, and not at all until 50 us after the ramp.
+     - Runs now: ``powerup.peak_v``.
+   * - 18
+     - The tap buffer's phase margin, DC gain and pair drain voltage came
+       from runs outside the project.
+     - serious
+     - Three loop benches take T = V(n-)/(V(n+) - V(n-)) from the closed loop
+       at each amplifier's input nets, on the netlist that the other rows
+       use, and print phase margin, gain margin and DC gain.
+     - Runs now: ``tapbuf_loop``, ``outamp_loop`` and ``vtoi_loop`` at every
+       locked corner (the tap buffers on the extracted core); the crossed
+       corners in the corner table.
+   * - 19
+     - The string units were res_high_po 4 um wide, a width that the kit's
+       generators do not draw.
+     - serious
+     - The units and dummies are the kit's 5.73 um device, L 27.76 um, of
+       equal resistance and lower unit sigma (0.18 % against 0.28 % from the
+       model files).
+     - Runs now: the core's ``drc`` and ``lvs`` in ``signoff/core.toml``.
+   * - 20
+     - netgen reads ngspice's ``$`` comments as tokens, and drawn blocks
+       carried ideal wire-estimate capacitors.
+     - serious
+     - The core's cells keep each reason on a ``*`` line above its device
+       and carry no estimates; the extraction gives their capacitance.
+     - Runs now: the core's ``lvs``.
+   * - 21
+     - At ss, -40 C the cal unit stack sits at its knee and the step reads
+       about 2 % low.
+     - minor
+     - Accepted, inside 50 to 75 uV.
+     - Runs now: ``cal_step`` at every locked corner; the crossed corners in
+       the corner table.
+   * - 22
+     - Model agreement built from block decks compares two mismatch draws,
+       and built from one deck cannot see a wrong cal path.
+     - serious
+     - The part deck is crudac_analog itself, one netlist and one draw; a
+       row of the project's own compares trimmed INL.
+     - Runs now: ``benches/part.sp`` through ``make mc``. Later: the model
+       bench's ``agree_lsb`` and ``agree_trim_lsb``.
+   * - 23
+     - Listing the drawn core in place of its children removed the cells
+       that buffer_offset and the loop measurements stood on.
+     - serious
+     - ``buffer_offset`` is rebuilt on crudac_core with taps 31 and 32
+       closed, and the loop benches read the closed loop at the input nets.
+     - Runs now: ``buffer_offset_sigma`` on the extracted core at every
+       locked corner, ``core_buffer_offset_sigma``, and the loop benches.
+   * - 24
+     - With the host logic unpowered no tap switch conducts, the buses float
+       and VOUT can sit near 0.45 V.
+     - serious
+     - An idle detector (a NOR of the 33 selects) holds the output while no
+       tap is selected, and the bench starts the buses at VREFH.
+     - Runs now: ``powerup.peak_v``, third case.
+   * - 25
+     - A fault that patches layout/core.tcl was not caught, because the
+       layout key names the built GDS.
+     - serious
+     - ``make gds`` only draws, is part of ``make all`` and is the fault's
+       build.
+     - Runs now: ``fault_tap7`` in ``signoff/core.toml`` fails ``lvs``.
+   * - 26
+     - The CI tally of the model bench and the power-up bench came to about
+       250 CPU-minutes.
+     - serious
+     - Part deck near 30 operating points a condition, the MSB fault on one
+       part at tt, the slow power-up limit as a DC sweep.
+     - Runs now: the CI time and each bench's CPU time in the resolving
+       note. Later: the model bench.
+   * - 27
+     - Minor points on the DNL margin, the trim's reaction to a bad cal step,
+       the MSB cell during power-up, core_offset's own blocks and the draw
+       across temperature.
+     - minor
+     - The power-up hold sinks the MSB cell; core_offset includes its own
+       blocks; the part deck repeats its first point after the temperature
+       change.
+     - Runs now: ``powerup``, ``core_offset``, ``part``. Later: the trim
+       tests.

@@ -99,3 +99,113 @@ crudac failures
 4.3 Knot pattern with three values
    The first knot pattern, 3 + (7 j mod 14), took only the magnitudes 3, 10
    and 16, which a test on the pattern caught. It is now 3 + (5 j mod 14).
+
+4.4 Loop gain sign at low frequency
+   The closed-loop estimate T = V(n-)/(V(n+) - V(n-)) carries the
+   amplifier's common-mode error beside 1/A. Below a few hundred hertz the
+   two are of the same size in a follower, and the tap buffer's estimate read
+   -178 degrees at 1 Hz. ``benches/loop.py`` now anchors the phase where |T|
+   first falls under 40 dB and unwraps upwards from there.
+
+4.5 DC sweep of the supply too slow
+   Every point of a 20 mV DC sweep of crudac_analog restarted gmin stepping,
+   and three sweeps took over 10 minutes a corner. The sweep steps 100 mV.
+
+5. Power-up hold
+================
+
+5.1 Clamping VOUT saturated the output amplifier
+   A clamp from VOUT to ground held the output while the amplifier's loop
+   wanted 0.2 V, so its first stage railed and the output shot to 0.40 V when
+   the clamp let go. The hold now pulls the amplifier's first-stage output to
+   the supply, so that its own output device holds VOUT at ground, and the
+   direct VOUT clamp lets go first.
+
+5.2 Clamping the tree node overloaded buffer E
+   Pulling the tree node to ground through the selection tree drew more than
+   the tap buffer's 10 uA output stage can source, and the buffer's recovery
+   overshoot reached VOUT. The clamps act on the tap buses, which are gate
+   inputs fed through the tap switches.
+
+5.3 Detector lag in a fast ramp
+   The detector's weak pull-up node lagged a 1 us ramp, so the hold let go
+   at 0.3 V of supply. The detector and idle nodes now have MOS capacitors to
+   the supply, and hold_n a capacitor to ground, so every node starts in its
+   holding state.
+
+5.4 Detector trip too high
+   A diode of W 1 um, L 2 um needed 1.0 V of V_SG at 0.6 uA, and the detector
+   tripped at 1.75 V at tt. The diode is now W 20 um, L 0.5 um, and the trip
+   is 1.25 V at tt, 1.55 V at ss, -40 C and 0.95 V at ff, 105 C.
+
+5.5 Channel beyond the PMOS model range
+   A PMOS capacitor of L 24 um has no model bin. It is L 20 um.
+
+5.6 DAC inaccurate just above the trip
+   A DC sweep showed VOUT at 0.30 V with a 1.25 V supply at tt. The PMOS
+   mirrors of both amplifiers (W 8 um, L 4 um) needed 1.16 V of V_SG at
+   1.25 uA and pushed the cascodes into triode. They are now W 20 um,
+   L 1 um, and VOUT is 0.21 V at the same supply.
+
+5.7 Release from a railed first stage
+   With the buses already at 0.2 V when the amplifier's hold ended, its first
+   stage slewed its output past the operating point and VOUT reached 0.24 to
+   0.33 V at ss, -40 C, depending on the release rate and even on the time
+   step. The buses are now held near ground until the amplifier has let go,
+   so it leaves its hold following 0 V and then follows the buses up as an
+   ordinary step.
+
+6. Layout
+=========
+
+6.1 Generator width forced
+   The kit's res_high_po generator asked for W 4 um drew its own 5.73 um
+   body. The string units moved to W 5.73 um, L 27.76 um, of equal
+   resistance (1645.1 ohm at tt against 1645.05 ohm).
+
+6.2 Instance name reused
+   Calling the generator again with an existing instance name edits that
+   instance, so transistors came out as resistors. Every call now has its
+   own instance name.
+
+6.3 Tcl name clash
+   A helper procedure named ``snap`` replaced Magic's own command. It is now
+   ``on_grid``.
+
+6.4 Box left in a subcell
+   Loading the buffer cell during the wiring left the box in its coordinates,
+   and later paints failed, so LVS found the buses without their switches.
+   Every pin box is read once after the buffer is drawn.
+
+6.5 Stale cells in the project root
+   A stand-in buffer saved .mag files in the root, and the next run read them
+   with a missing subcell. The core script writes only the GDS.
+
+6.6 Vias refused under micron units
+   The kit's via procedures read the box in internal units, so most vias were
+   refused when drawn under ``units microns``. The tap buffer is drawn in
+   internal units.
+
+6.7 Metal spacing at the shared output line
+   The pair rows' output stubs met with via pads 0.1 um apart. They now join
+   on a metal-1 line under the output track.
+
+6.8 Latch-up distance in the pair rows
+   Rows 31 um wide left the middle fingers more than 15 um from a well tap.
+   A tap sits at the centre of each row, placed so that the common centroid
+   holds.
+
+6.9 Sources short of the supply rail
+   The PMOS sources were strapped to a rail height computed before the
+   outline was rounded. The outline is now fixed first.
+
+6.10 Phase margin lost to the pair's strips
+   Full-height metal strips on the 10 um pair fingers put 90 fF between the
+   tail and each fold node, and the extracted tap buffer had 58 degrees
+   against 69 for the schematic (sanity run into 1 pF at tt). The contacts
+   now cover the middle 30 % of each finger, which gives 18 fF and 65
+   degrees.
+
+6.11 Redraw in one session
+   ``cellname list exists`` returns the cell name, not 1, so a second draw in
+   one Magic session failed. The test is fixed.
