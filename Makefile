@@ -100,13 +100,13 @@ for (bench, name), runs in sorted(found.items()):
     print(f"{bench:<16}{name:<26}" + "".join(f"{runs.get(corner, '-'):>12}" for corner in corners))
 endef
 
-# per-seed figures, 'name = value' in each sample's run.log
+# per-seed figures, 'name = value' in each sample's run.log and post.log
 define SEED_TABLE
 import re, statistics, sys
 from collections import defaultdict
 from pathlib import Path
 found = defaultdict(lambda: defaultdict(dict))
-for log in sorted(Path(sys.argv[1]).glob("*/spec/*/*_sample_*/run.log")):
+for log in sorted(Path(sys.argv[1]).glob("*/spec/*/*_sample_*/*.log")):
     bench = log.parents[1].name
     corner, seed = re.match(r"(\w+?)_sample_(\d+)$$", log.parent.name).groups()
     for line in log.read_text().splitlines():

@@ -42,10 +42,8 @@ rstate   state      0      1k
 *==============================================================================
 * digital inputs
 *==============================================================================
-* Each input is a table with a flat step at every state. Tables that list
-* only the transitions, or inputs decoded from label nodes, made many more
-* sweep points fall back to gmin stepping. Segment k closes taps k and k+1,
-* and the tree address is the node modulo 32.
+* Each input is a table with a flat step at every state. Segment k closes
+* taps k and k+1, and the tree address is the node modulo 32.
 bsel0   sel0_src   0 v={vdd}*pwl(v(state),
 + -0.3,1, 0.3,1, 0.7,0, 1.3,0, 1.7,0, 2.3,0, 2.7,0, 3.3,0, 3.7,0, 4.3,0, 4.7,0, 5.3,0,
 + 5.7,0, 6.3,0, 6.7,0, 7.3,0, 7.7,0, 8.3,0, 8.7,0, 9.3,0, 9.7,0, 10.3,0, 10.7,0,
@@ -394,7 +392,7 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-save v(temp_probe) v(vdd) v(vrefh) v(vrefl)
+save v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
 + v(xdac.xfine.n1) v(xdac.xfine.n2) v(xdac.xfine.n3) v(xdac.xfine.n4) v(xdac.xfine.n5)
 + v(xdac.xfine.n6) v(xdac.xfine.n7) v(xdac.xfine.n8) v(xdac.xfine.n9) v(xdac.xfine.n10)
@@ -404,11 +402,13 @@ save v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.xfine.n26) v(xdac.xfine.n27) v(xdac.xfine.n28) v(xdac.xfine.n29) v(xdac.xfine.n30)
 + v(xdac.xfine.n31)
 
-* The continued sweep agrees with separate operating points to 1 uV only at
-* this reltol. vntol stays at its default, since 10 nV made most points fall
-* back to gmin stepping. reset clears options, so they are set again after
-* each one.
-option reltol=1e-5
+* A point whose Newton iteration from the last solution fails falls back to
+* gmin stepping, and noopiter skips the direct attempt there. In the kit's
+* hsa compatibility mode every point of the tt runs fell back, so the sweep
+* costs as much as separate operating points. reltol is tightened so that
+* any continued point agrees with an operating point. reset clears options,
+* so they are set again after each one.
+option reltol=1e-5 noopiter
 
 *------------------------------------------------------------------------------
 * corner's own temperature and supply
@@ -433,7 +433,7 @@ destroy all
 *------------------------------------------------------------------------------
 alterparam vdd = 1.8
 reset
-option temp=27 reltol=1e-5
+option temp=27 reltol=1e-5 noopiter
 dc vstate 0 24 1
 wrdata part_trim.txt v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
@@ -453,7 +453,7 @@ destroy all
 * taps show that the mismatch draw survived the temperature change.
 alterparam vdd = $&corner_supply
 reset
-option temp=$&corner_temp reltol=1e-5
+option temp=$&corner_temp reltol=1e-5 noopiter
 dc vstate 0 0 1
 wrdata part_repeat.txt v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
