@@ -29,13 +29,14 @@ def main(output, paths):
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for path in paths:
         corner = json.loads(path.read_text())["conditions"]["corner"]
-        axes.plot(corner["inl_lsb"], linewidth=0.6, alpha=0.8)
+        axes.plot(corner["inl_lsb"], linewidth=0.6, alpha=0.8, label=f"seed {seed_of(path)}")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlim(0, 1023)
     axes.set_xlabel("code")
     axes.set_ylabel("INL (end-point LSB)")
     axes.set_title(f"untrimmed INL, tt, 27 C, 1.8 V, {len(paths)} mismatch seeds (transistors)")
     axes.grid(alpha=0.3)
+    axes.legend(loc="upper right", fontsize=6, ncol=5)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
