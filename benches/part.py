@@ -27,7 +27,6 @@ TAPS = 33
 NODES = 33
 CAL_BITS = 8
 CAL_MID = 128
-CODE_MID = 512
 REPEAT_LIMIT_V = 1e-6
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.8
@@ -35,7 +34,8 @@ TRIM_VDD_V = 1.8
 FILES = {"corner": "part_corner.txt", "trim": "part_trim.txt", "repeat": "part_repeat.txt"}
 
 # column names of the deck's wrdata and their short names
-COLUMNS = {"v-sweep": "state", "v(temp_probe)": "temp", "v(vdd)": "vdd", "v(vrefh)": "vrefh", "v(vrefl)": "vrefl",
+COLUMNS = {"v-sweep": "state", "v(temp_probe)": "temp", "v(vdd)": "vdd",
+           "v(vrefh)": "vrefh", "v(vrefl)": "vrefl",
            "v(xdac.even)": "even", "v(xdac.odd)": "odd", "v(xdac.e)": "e", "v(xdac.o)": "o",
            "v(xdac.tree)": "tree", "v(xdac.sum)": "sum", "v(vout)": "vout"}
 COLUMNS.update({f"v(xdac.xfine.n{n})": f"n{n}" for n in range(1, NODES - 1)})
