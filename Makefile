@@ -12,7 +12,7 @@ TYP_RUN := build/signoff/crudac.sim.typ/spec/typ/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/gds/crudac_core.gds
 
-.PHONY: all cosim sequences typ gds core layout-png test pytest signoff clean
+.PHONY: all cosim sequences typ gds core layout-png corners mc crossed test pytest signoff clean
 
 all: cosim gds
 
@@ -60,6 +60,69 @@ core: gds
 
 layout-png: gds
 	$$PYTHON_EXE doc/plot_layout.py $(CORE_GDS) doc/core_layout.png
+
+# Corners and mismatch
+# ------------------------------------------------------------------------------
+# signoff sim --samples N draws seeds 1 to N, so make mc uses seeds 1 to
+# $(SEEDS) at tt and seeds 1 to 5 at each other locked corner. signoff takes
+# no single sample, so SEEDS must be 2 or more.
+CORES       ?= 2
+SEEDS       ?= 20
+MC_BENCHES  := part buffer_offset cal_step
+MC_PARTS    := build/mc/part.tt/spec/part/tt_sample_*/part.json
+
+SWEEP       := $(PYTHON) benches/sweep.py
+CROSSED     := benches/crossed.toml
+
+# every deck bench at every locked corner, one table
+corners: $(COSIM) $(SEQUENCES)
+	@mkdir -p build/corners
+	@corners=$$($(SWEEP) corners $(CONFIG)) && benches=$$($(SWEEP) benches $(CONFIG)) || exit 1; \
+	failed=""; \
+	for bench in $$benches; do \
+		echo "== $$bench at $$corners"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corners -j $(CORES) \
+			--out build/corners/$$bench > build/corners/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/corners/$$bench.log; \
+	done; \
+	$(SWEEP) table $$corners $$(for bench in $$benches; do echo build/corners/$$bench.log; done) \
+		| tee build/corners/table.txt; \
+	if [ -n "$$failed" ]; then echo "corners: signoff sim failed for$$failed"; exit 1; fi
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSED_BENCHES := step cal_step buffer_offset powerup tapbuf_loop outamp_loop vtoi_loop
+
+crossed: $(COSIM) $(SEQUENCES)
+	@mkdir -p build/crossed
+	@corners=$$($(SWEEP) corners $(CROSSED) --own) || exit 1; \
+	failed=""; \
+	for bench in $(CROSSED_BENCHES); do \
+		echo "== $$bench at $$corners"; \
+		$(SIGNOFF) sim $(CROSSED) $$bench --corner $$corners -j $(CORES) \
+			--out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossed/$$bench.log; \
+	done; \
+	$(SWEEP) table $$corners $$(for bench in $(CROSSED_BENCHES); do echo build/crossed/$$bench.log; done) \
+		| tee build/crossed/table.txt; \
+	if [ -n "$$failed" ]; then echo "crossed: signoff sim failed for$$failed"; exit 1; fi
+
+mc:
+	@mkdir -p build/mc
+	@others=$$($(SWEEP) corners $(CONFIG) --others) || exit 1; \
+	failed=""; \
+	for bench in $(MC_BENCHES); do \
+		echo "== $$bench at tt, seeds 1 to $(SEEDS)"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples $(SEEDS) -j $(CORES) \
+			--out build/mc/$$bench.tt > build/mc/$$bench.tt.log 2>&1 || failed="$$failed $$bench.tt"; \
+		cat build/mc/$$bench.tt.log; \
+		echo "== $$bench at $$others, seeds 1 to 5"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$others --samples 5 -j $(CORES) \
+			--out build/mc/$$bench.corners > build/mc/$$bench.corners.log 2>&1 || failed="$$failed $$bench.corners"; \
+		cat build/mc/$$bench.corners.log; \
+	done; \
+	$(SWEEP) seeds build/mc | tee build/mc/seeds.txt; \
+	$(PYTHON) doc/plot_mc.py doc/mc_inl.png $(MC_PARTS) || failed="$$failed plot"; \
+	if [ -n "$$failed" ]; then echo "mc: failed$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
