@@ -25,10 +25,15 @@ buffers swap roles each segment and adjacent segments share one buffered tap.
 ```
 
 The cells are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1, one block a file.
+res_high_po and cap_mim_m3_1, one block a file. The output holds at ground
+from the first tenths of a volt of supply until the supply detector has
+tripped and a tap is selected, and then lets go of the output, the output
+amplifier and the tap buses in that order on one slow ramp, so VOUT never
+rises above the reset output while the supply or the host logic comes up.
 
 | cell | function |
 |---|---|
+| `cells/crudac_core.sp` | drawn core: coarse string, tap switches and both tap buffers |
 | `cells/crudac_coarse.sp` | 32-unit coarse string, one transmission gate and inverter per tap |
 | `cells/crudac_tapbuf.sp` | tap buffer, PMOS-input folded two-stage Miller follower |
 | `cells/crudac_fine.sp` | 32-unit fine string, binary tree and node-32 switch |
@@ -36,9 +41,11 @@ res_high_po and cap_mim_m3_1, one block a file.
 | `cells/crudac_caldac.sp` | 8-bit binary PMOS cal-DAC with half-scale sink |
 | `cells/crudac_outamp.sp` | output amplifier with the one-unit feedback resistor |
 | `cells/crudac_bias.sp` | 10 uA input diode and 5 uA sinks for each amplifier |
+| `cells/crudac_hold.sp` | supply detector, idle detector and output hold at power-up |
 | `cells/crudac_analog.sp` | top level, wiring only |
 | `rtl/crudac_logic.sv` | decode, knot store, interpolation, double register |
 | `rtl/crudac_cosim.sv` | packed-port wrapper for d_cosim through Verilator |
+| `layout/core.tcl`, `layout/tapbuf.tcl` | Magic Tcl drawing of the core with the kit's device generators |
 
 ## 2. Results
 
@@ -81,38 +88,67 @@ fails the cal_step row in the same run. The whole circuit also starts from a
 supply ramp in typ and step, and the typ bench samples the output after reset,
 before the first update (within the function_typ figure).
 
-## 3. Use
+## 3. Layout
 
-Two commands do all the set-up and checking:
+The core, crudac_core, is drawn by `layout/core.tcl` in Magic Tcl with the
+kit's own device generators. The coarse string is one row of 32 units with a
+dummy at each end, the 33 tap switches and their inverters run along it
+between the even and the odd bus, and the two tap buffers sit at either end
+of the string, mirrored about its axis. Each input pair is a common-centroid
+array (ABBA in two mirrored rows, a dummy at each row end) with its folded
+sinks, cascodes and mirror interleaved beside it. The string units are the
+kit's 5.73 um res_high_po of L 27.76 um (1645 ohm), the nearest width that
+the kit draws to the first-cut 4 um unit, at the same resistance.
 
-```
-make typ     # builds the logic library and runs the whole circuit at typical
-make test    # Python tests, then signoff run on each configuration in signoff/
-```
+![crudac_core layout](doc/core_layout.png)
 
-`make typ` leaves `build/typ_vout.png`, the output against time over the
-code sequence. `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs
-`.ci/run`, which installs what it uses and then calls `make test`.
+The picture is drawn from the built GDS by `doc/plot_layout.py`
+(`make layout-png`). The core measures 30061 um2 by signoff's area figure.
 
-## 4. Sign-off
+## 4. Use
+
+Every target builds what it needs and writes only below `build/`, except
+where a picture in `doc/` is named.
+
+| command | what it does |
+|---|---|
+| `make typ` | builds the logic library and runs the whole circuit at typical, leaves `build/typ_vout.png` |
+| `make gds` | draws the core in Magic and writes `build/gds/crudac_core.gds` (part of `make all`) |
+| `make core` | draws the core, then runs `signoff run signoff/core.toml`: DRC in Magic and KLayout, LVS, capacitance extraction and core_offset on the extracted netlist over 20 seeds, and prints the table |
+| `make corners` | runs every deck bench of `signoff/crudac.toml` at every locked corner and prints one table (`build/corners/table.txt`) |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` and prints one table (`build/crossed/table.txt`) |
+| `make mc SEEDS=20` | runs part, buffer_offset and cal_step over seeds 1 to 20 at tt and seeds 1 to 5 at each other locked corner, prints each seed's figures and their spread, and redraws `doc/mc_inl.png` |
+| `make layout-png` | redraws `doc/core_layout.png` from the GDS |
+| `make test` | Python tests, then `signoff run` on each configuration in `signoff/` |
+
+`CORES=N` sets the parallel simulations of the sweeps (2 by default).
+`make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which
+installs what it uses and then calls `make test`.
+
+## 5. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip
-machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator and
-the sky130A PDK under `$PDK_ROOT`. Only the last line SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which
-CI prints, and no release is cut while a binding row stands there. The locked limits `signoff/crudac.limits.toml` are included
-unchanged by `signoff/crudac.toml`.
+machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator,
+Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only the last
+line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
+in `signoff/pending`, which CI prints, and no release is cut while a binding
+row stands there. `signoff/crudac.toml` (kind models) judges the whole
+circuit with the drawn core extracted and includes the locked
+`signoff/crudac.limits.toml` unchanged; `signoff/core.toml` (kind analog)
+judges the drawn core alone and includes the locked
+`signoff/core.limits.toml` unchanged.
 
 The Python packages are numpy, pytest and matplotlib, installed from PyPI by
 `.ci/run`. scipy joins them with the trim.
 
-## 5. Files
+## 6. Files
 
 | folder | content |
 |---|---|
 | `cells/` | SPICE subcircuits |
+| `layout/` | Magic Tcl drawing of the core |
 | `rtl/` | SystemVerilog logic and its co-simulation wrapper |
-| `benches/` | ngspice decks, the stimulus generator and the post script |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, planted faults (`tests/faults/`) and inputs |
-| `doc/` | design review table, failure notes and plot scripts |
+| `benches/` | ngspice decks, the stimulus generator and the post scripts |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest tests and planted faults (`tests/faults/`) |
+| `doc/` | design review, failure notes, corner table, plots and their scripts |
