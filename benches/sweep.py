@@ -12,7 +12,8 @@
 
 'corners' lists the corners of the included files (the locked ones), without
 tt with --others, or only those the configuration adds itself with --own.
-'table' reads signoff sim logs, one line a run as 'BENCH CORNER: name=value'.
+'table' reads signoff sim logs, one line a run as 'BENCH CORNER: name=value',
+or a mismatch line whose values are ranges, of which it keeps the sigma.
 'seeds' reads 'name = value' lines of every sample's logs below FOLDER.
 """
 
@@ -23,8 +24,9 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-RUN_LINE = re.compile(r"(\w+) (\w+): ((?:\w+=[^,\s]+(?:, )?)+)$")
-PAIR = re.compile(r"(\w+)=([^,\s]+)")
+RUN_LINE = re.compile(r"(\w+) (\w+)(?: mismatch)?: (\w+=[^,]+(?:, \w+=[^,]+)*)$")
+PAIR = re.compile(r"(\w+)=([^,]+)")
+SPREAD = re.compile(r"\S+\.\.\S+\(sigma (\S+)\)$")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)$")
 SAMPLE_FOLDER = re.compile(r"(\w+?)_sample_(\d+)$")
 
@@ -83,7 +85,8 @@ def run_figures(paths):
                 continue
             bench, corner, pairs = match.groups()
             for name, value in PAIR.findall(pairs):
-                found[(bench, name)][corner] = value
+                spread = SPREAD.match(value)
+                found[(bench, name)][corner] = f"sigma {spread.group(1)}" if spread else value
             count += 1
         if count == 0:
             raise ValueError(f"{path}: no run line with figures")

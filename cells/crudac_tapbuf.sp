@@ -45,8 +45,8 @@ XN6    out     o1      vss     vss     sky130_fd_pr__nfet_01v8 w=12    l=1    nf
 XP8    out     ib      vdd     vdd     sky130_fd_pr__pfet_01v8 w=40    l=1    nf=16  ad=5.8     as=6.525   pd=44.64   ps=50.22
 
 * compensation
-* well above 1/gm, zero adds phase
-XR0    o1      rz      vss     sky130_fd_pr__res_high_po w=1    l=75
-* sets the unity-gain frequency
-XC0    rz      out     sky130_fd_pr__cap_mim_m3_1 w=26   l=26
+* zero near the unity-gain frequency, low enough in ohms that ss, -40 C and high resistors keep it there
+XR0    o1      rz      vss     sky130_fd_pr__res_high_po w=1    l=45
+* sets the unity-gain frequency near 6 MHz at tt, above the 5 MHz budget
+XC0    rz      out     sky130_fd_pr__cap_mim_m3_1 w=32   l=32
 .ends crudac_tapbuf

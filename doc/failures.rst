@@ -57,6 +57,17 @@ crudac failures
    The tap buffer had 57 to 59 degrees at ff_hot. A longer series resistor
    on the Miller capacitor (W 1 um, L 75 um) gives 67 degrees.
 
+2.7 Thin phase margin at ss, -40 C on the extracted core
+   The loop bench on the extracted core gave the tap buffer 48.5 degrees and
+   a 6.1 dB gain margin at ss_cold, where the first cut's scratch runs had
+   shown 67 degrees at worst. With high resistors at -40 C the series
+   resistor (W 1 um, L 75 um) put the compensation zero near 1 MHz, the loop
+   gain flattened near 5 dB from 1 to 10 MHz and crossed unity at 20 MHz
+   among the higher poles. A larger Miller capacitor alone (32 um square)
+   gave only 51.7 degrees, since it moved the zero down as well. The
+   resistor is now L 45 um with the 32 um capacitor: 72.7 to 95 degrees and
+   12.5 to 17.5 dB at the locked corners, unity gain near 6 MHz at tt.
+
 3. Cal path
 ===========
 
@@ -110,6 +121,31 @@ crudac failures
 4.5 DC sweep of the supply too slow
    Every point of a 20 mV DC sweep of crudac_analog restarted gmin stepping,
    and three sweeps took over 10 minutes a corner. The sweep steps 100 mV.
+
+4.6 Nets of the whole circuit probed at deck level
+   The part deck first read v(even), which does not exist at deck level, and
+   stopped with 'no such vector'. Nets inside crudac_analog are read through
+   the instance, as v(xdac.even).
+
+4.7 Transient stepping through the part's states
+   Stepping the part deck through its states in one transient left readings
+   0.1 to 0.4 mV off the operating points, because transient Newton stops
+   within the default reltol of 1e-3. The states are one DC sweep of a state
+   source at reltol 1e-5.
+
+4.8 Scratch runs without the sign-off setup
+   Plain ngspice runs outside signoff lacked its .spiceinit (ngbehavior=hsa),
+   so their gmin fallbacks and timings did not carry over. Under signoff
+   every point of the part sweep falls back to gmin stepping, about 8 s a
+   point. Scratch runs now point SPICE_USERINIT_DIR at signoff's folder.
+
+4.9 One sample refused
+   ``signoff sim --samples 1`` is refused, since signoff takes 0 or at least
+   2 samples. make mc says so beside SEEDS.
+
+4.10 Post figures read from the wrong log
+   A post script's figures go to post.log, not run.log, so the first seed
+   table missed the part figures. The table reads both.
 
 5. Power-up hold
 ================

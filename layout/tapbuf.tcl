@@ -51,9 +51,9 @@ namespace eval tapbuf {
 
     # compensation XR0, XC0
     variable res_w       1.0
-    variable res_l       75.0
-    variable cap_w       26.0
-    variable cap_l       26.0
+    variable res_l       45.0
+    variable cap_w       32.0
+    variable cap_l       32.0
 }
 
 # ==============================================================================

@@ -23,6 +23,14 @@ def test_run_lines_by_corner(tmp_path):
     assert row.split()[2:] == ["67.2", "-", "64.1"]
 
 
+def test_mismatch_line_keeps_sigma(tmp_path):
+    log = tmp_path / "offset.log"
+    log.write_text("buffer_offset ss_cold mismatch: diff_mv=-2.6..4.7(sigma 1.74), "
+                   "tail_vsd_v=0.18..0.19(sigma 0.0017)\n")
+    found = sweep.run_figures([log])
+    assert found[("buffer_offset", "diff_mv")] == {"ss_cold": "sigma 1.74"}
+
+
 def test_log_without_figures_fails(tmp_path):
     log = tmp_path / "empty.log"
     log.write_text("Not a sign-off.\n")
