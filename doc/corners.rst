@@ -38,12 +38,9 @@ x_ff_cold          ff      1.9 V  -40 C   typical
 
 The figures are from run X-1: the ``signoff sim`` commands of ``make
 crossed``, 2026-12-20, with cells, decks and ``benches/crossed.toml`` as
-committed in b4bae20. buffer_offset ran over its row's 20 seeds and prints
-their sigma; every other bench is one nominal run. The tables below give one
-column a crossing, in the order of the table above.
-
-The table below is the one that ``make crossed`` prints (``build/crossed/table.txt``).
-buffer_offset rows give the sigma over the 20 seeds.
+committed in b4bae20. buffer_offset ran over its row's 20 seeds, and its
+rows give the sigma over them; every other bench is one nominal run. The
+table below has the form that ``make crossed`` prints, one column a crossing.
 
 .. code-block:: text
 
@@ -69,12 +66,25 @@ buffer_offset rows give the sigma over the 20 seeds.
    step            settle_up_us                       0.61103           0.63356           0.70564           0.55578           0.75916           0.63786
    step            settle_us                          0.61103           0.63356           0.77621           0.55578           0.75916           0.63786
    step            worst_code                             330               330               330               330               330               330
-   tapbuf_loop     dc_gain_db                          84.226            76.667            76.619             95.53            86.627            99.805
-   tapbuf_loop     gain_margin_db                      8.9647            11.188            8.3331             7.445            9.4091            7.4145
-   tapbuf_loop     phase_margin_deg                    64.132             67.25            63.773            58.231             64.97            56.681
    vtoi_loop       dc_gain_db                          54.694            55.538            56.407            56.076            55.849            57.187
    vtoi_loop       gain_margin_db                      15.895             11.71            13.079            17.757            12.032            17.724
    vtoi_loop       phase_margin_deg                    76.647            68.612            71.375            79.521            69.019            79.497
+
+The tap buffer's compensation changed afterwards, in bb5f1e7 (series
+resistor L 75 to 45 um, Miller capacitor 26 to 32 um square), so its loop
+was run again at every crossing, as run X-2 on that commit. Those figures
+are below; the table above holds the tap buffer's loop no longer.
+
+.. code-block:: text
+
+   bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
+   tapbuf_loop     dc_gain_db                          84.226            76.667            76.619             95.53            86.627            99.804
+   tapbuf_loop     gain_margin_db                      15.707            17.598            15.375            14.189            16.387            13.996
+   tapbuf_loop     phase_margin_deg                    78.957            72.348            91.414            89.997            80.246             91.16
+
+step, powerup, cal_step, buffer_offset, outamp_loop and vtoi_loop were not
+run again at the crossings after that change. At the locked corners every
+one of them was, in the sign-off run named in the README.
 
 powerup at x_ss_cold_low did not finish inside signoff's 30 minute limit,
 on a machine loaded with the CI run and three other benches. Its log holds
@@ -88,8 +98,9 @@ crossings.
 ==============
 
 Nothing failed at the crossings: every figure meets the limit of the row it
-feeds. Two margins are thin. The tap buffer's gain margin falls to 7.4 dB at
-x_ff_cold and x_fs_cold, where its phase margin is 57 to 58 degrees against
-the 45 degree row, and no row bounds the gain margin. The buffer offset
-difference reaches 1.74 mV sigma at x_ss_cold_low against 2 mV. No crossing
-was added as a row.
+feeds. Before the compensation change the tap buffer's margins were thin
+there (56.7 degrees and 7.4 dB at x_ff_cold, 58.2 degrees at x_fs_cold), and
+the locked ss_cold corner showed 48.5 degrees in the sign-off run on 0759a3a;
+after it the least is 72.3 degrees and 14.0 dB. The buffer offset difference
+reaches 1.74 mV sigma at x_ss_cold_low against 2 mV. No crossing was added as
+a row.

@@ -49,33 +49,37 @@ rises above the reset output while the supply or the host logic comes up.
 
 ## 2. Results
 
-Every row of the locked limits is listed below with its worst figure and
-corner, the figures at the other corners, and its status. The figures come
-from run CI-1, the `signoff run signoff/crudac.toml` inside `.ci/run` on a
-clean clone of commit 1535e28 (2026-12-19, 366 s on 8 cores), and are taken
-from its `spec/values.csv`. Every measured figure is from the schematic
-(transistors with estimated wire loads); nothing is extracted yet. Corners
-are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and
-ff_hot (1.9 V, 105 C).
+Every row of the locked limits and the project's own power-up row is listed
+below with its worst figure and corner, the figures at the other corners,
+and its status. The figures come from run CI-4, the `signoff run` of both
+configurations inside `.ci/run` on a clean clone of commit bb5f1e7
+(2026-12-20), and are taken from its `spec/values.csv` files. The drawn core
+(coarse string, tap switches and both tap buffers) is extracted from its
+layout in every row; the other blocks are simulated from their schematics
+with estimated wire loads, which signoff reports as a schematic netlist.
+Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C)
+and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | 0.051 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.091 LSB, ff_hot | tt 0.048, ss_cold 0.036, ss_hot 0.074 | met |
-| settling | at most 4 us | 0.711 us, ff_hot | tt 0.688, ss_cold 0.665, ss_hot 0.711 | met |
-| settling_stretch | at most 2 us | 0.711 us, ff_hot | as settling | met (stretch) |
+| function_typ | at most 1 LSB | 0.05354 LSB, tt | (tt only) | met |
+| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05154, ss_cold 0.03554, ss_hot 0.07387 | met |
+| settling | at most 4 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met |
+| settling_stretch | at most 2 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met (stretch) |
 | cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
-| buffer_offset_sigma | sigma at most 2 mV, 20 samples | 1.50 mV, ss_cold | tt 1.46, ss_hot 1.41, ff_hot 1.41 | met |
-| supply_current | at most 300 uA | 178.0 uA, tt | (tt only) | met |
+| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.939 mV, ss_cold | tt 1.831, ss_hot 1.711, ff_hot 1.747 | met |
+| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.831 mV, tt | (tt only) | met |
+| supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
+| tapbuf_phase_margin | at least 45 deg | 72.69 deg, ff_hot | tt 86.45, ss_cold 95.44, ss_hot 87.72 | met |
+| outamp_phase_margin | at least 45 deg | 71.41 deg, ff_hot | tt 80.81, ss_cold 89.95, ss_hot 82.85 | met |
+| vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2297 V, ss_hot | tt 0.221, ss_cold 0.2137, ff_hot 0.2185 | met |
 | inl_trimmed_yield | at least 0.9 | not measured | | pending, model and trim not built |
 | inl_trimmed | at most 1.5 LSB | not measured | | pending, model and trim not built |
 | inl_trimmed_stretch | at most 0.5 LSB | not measured | | stretch, model and trim not built |
 | inl_untrimmed | reported only | not measured | | stretch, model not built |
 | dnl_kept | at most 0.15 LSB | not measured | | pending, model and trim not built |
 | model_agreement | at most 0.2 LSB | not measured | | pending, model not built |
-| tapbuf_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
-| outamp_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
-| vtoi_phase_margin | at least 45 deg | not measured | | pending, loop bench not built |
 | logic_failures | 0 | not measured | | pending, logic bench not built |
 | logic_reset_unknowns | 0 | not measured | | pending, reset test not built |
 | flow_violations | 0 | not measured | | pending, flow not built |
@@ -83,10 +87,26 @@ ff_hot (1.9 V, 105 C).
 | flow_hold_slack | at least 0 ns | not measured | | pending, flow not built |
 | flow_period | at most 20 ns | not measured | | pending, flow not built |
 
-The planted fault `tests/faults/rvi_32_units.patch` (R_vi drawn as 32 units)
-fails the cal_step row in the same run. The whole circuit also starts from a
-supply ramp in typ and step, and the typ bench samples the output after reset,
-before the first update (within the function_typ figure).
+core_buffer_offset_sigma is judged at tt alone, because the locked row sets
+no corners and signoff runs mismatch samples at the typical corner; the same
+offset difference on the same extracted core is judged at every locked
+corner by buffer_offset_sigma. Both planted faults are caught in the same
+run: R_vi drawn as 32 units fails cal_step, and tap 7 wired to the even bus
+fails the core's LVS. The core itself passes Magic's and KLayout's DRC with
+no error and matches its schematic in LVS (SIGNOFF PASS core).
+
+The untrimmed linearity of one part comes from the part deck through
+`make mc`. The figures below are from run MC-1, `make mc SEEDS=5` on the
+work tree of commit 1e369a4, before the power-up hold, the amplifier mirror
+change and the drawn core (schematic cells throughout), seeds 1 to 5 at each
+locked corner. The plot `doc/mc_inl.png` shows the same five tt seeds.
+
+| corner | untrimmed INL, LSB (mean, sigma, largest) | untrimmed DNL, LSB (mean, sigma, largest) |
+|---|---|---|
+| tt | 1.59, 1.68, 4.56 | 0.054, 0.053, 0.147 |
+| ss_cold | 1.61, 1.74, 4.68 | 0.054, 0.055, 0.151 |
+| ss_hot | 1.59, 1.59, 4.40 | 0.055, 0.050, 0.142 |
+| ff_hot | 1.57, 1.61, 4.42 | 0.054, 0.050, 0.142 |
 
 ## 3. Layout
 
@@ -103,7 +123,7 @@ the kit draws to the first-cut 4 um unit, at the same resistance.
 ![crudac_core layout](doc/core_layout.png)
 
 The picture is drawn from the built GDS by `doc/plot_layout.py`
-(`make layout-png`). The core measures 30061 um2 by signoff's area figure.
+(`make layout-png`). The core measures 30951 um2 by signoff's area figure (run CI-4).
 
 ## 4. Use
 
