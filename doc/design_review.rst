@@ -143,14 +143,15 @@ the run that covers it.
        and the output amplifier drove their outputs up before their first
        stages were biased.
      - serious
-     - The cell ``crudac_hold`` holds the output amplifier's first-stage
-       output at the supply, so its own output device holds VOUT at ground,
-       and clamps VOUT directly below the detector trip. It releases on a
-       0.12 V/us ramp once the supply detector trips and a tap is selected.
-       The amplifiers' PMOS mirrors moved to L 1 um so that the DAC is
-       accurate from the detector trip upwards.
+     - The cell ``crudac_hold`` clamps VOUT from the first tenths of a volt
+       of supply, holds the output amplifier's first-stage output at the
+       supply so that its own output device holds VOUT at ground, and holds
+       the tap buses near ground. Once the supply detector has tripped and a
+       tap is selected, one 0.2 V/us ramp lets go of the clamp, then the
+       amplifier, then the buses. The amplifiers' PMOS mirrors moved to L 1 um
+       so that the DAC is accurate from the detector trip upwards.
      - Runs now: ``powerup.peak_v`` (row ``powerup_peak``, at most 0.25 V)
-       at every locked corner, 1 us ramp and DC sweep, in three cases; the
+       at every locked corner, 1 us ramp and supply levels from 0.7 to 1.6 V, in three cases; the
        crossed corners in the corner table.
    * - 17
      - The bridges' high level is the final supply from time zero, which
