@@ -74,37 +74,32 @@ MC_PARTS    := build/mc/part.tt/spec/part/tt_sample_*/part.json
 SWEEP       := $(PYTHON) benches/sweep.py
 CROSSED     := benches/crossed.toml
 
-# every deck bench at every locked corner, one table
-corners: $(COSIM) $(SEQUENCES)
-	@mkdir -p build/corners
-	@corners=$$($(SWEEP) corners $(CONFIG)) && benches=$$($(SWEEP) benches $(CONFIG)) || exit 1; \
+# $(call sweep,FOLDER,CONFIG,CORNER LIST,BENCH LIST) runs each bench at
+# every corner of the list through signoff sim and prints one table
+define sweep
+	@mkdir -p build/$(1)
+	@corners=$$($(3)) && benches=$$($(4)) || exit 1; \
 	failed=""; \
 	for bench in $$benches; do \
 		echo "== $$bench at $$corners"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corners -j $(CORES) \
-			--out build/corners/$$bench > build/corners/$$bench.log 2>&1 || failed="$$failed $$bench"; \
-		cat build/corners/$$bench.log; \
+		$(SIGNOFF) sim $(2) $$bench --corner $$corners -j $(CORES) \
+			--out build/$(1)/$$bench > build/$(1)/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/$(1)/$$bench.log; \
 	done; \
-	$(SWEEP) table $$corners $$(for bench in $$benches; do echo build/corners/$$bench.log; done) \
-		| tee build/corners/table.txt; \
-	if [ -n "$$failed" ]; then echo "corners: signoff sim failed for$$failed"; exit 1; fi
+	$(SWEEP) table $$corners $$(for bench in $$benches; do echo build/$(1)/$$bench.log; done) \
+		| tee build/$(1)/table.txt; \
+	if [ -n "$$failed" ]; then echo "$(1): signoff sim failed for$$failed"; exit 1; fi
+endef
+
+# every deck bench at every locked corner
+corners: $(COSIM) $(SEQUENCES)
+	$(call sweep,corners,$(CONFIG),$(SWEEP) corners $(CONFIG),$(SWEEP) benches $(CONFIG))
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSED_BENCHES := step cal_step buffer_offset powerup tapbuf_loop outamp_loop vtoi_loop
 
 crossed: $(COSIM) $(SEQUENCES)
-	@mkdir -p build/crossed
-	@corners=$$($(SWEEP) corners $(CROSSED) --own) || exit 1; \
-	failed=""; \
-	for bench in $(CROSSED_BENCHES); do \
-		echo "== $$bench at $$corners"; \
-		$(SIGNOFF) sim $(CROSSED) $$bench --corner $$corners -j $(CORES) \
-			--out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || failed="$$failed $$bench"; \
-		cat build/crossed/$$bench.log; \
-	done; \
-	$(SWEEP) table $$corners $$(for bench in $(CROSSED_BENCHES); do echo build/crossed/$$bench.log; done) \
-		| tee build/crossed/table.txt; \
-	if [ -n "$$failed" ]; then echo "crossed: signoff sim failed for$$failed"; exit 1; fi
+	$(call sweep,crossed,$(CROSSED),$(SWEEP) corners $(CROSSED) --own,echo $(CROSSED_BENCHES))
 
 mc:
 	@mkdir -p build/mc
