@@ -24,7 +24,7 @@ XND0   detect  ibias   vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=4    nf
 * weak pull-up, trips near one V_TH above the diode
 XPR0   slow_n  detect  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5   l=1    nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 XNR0   slow_n  detect  vss     vss     sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58
-* held at vdd through a fast ramp, so ready starts low
+* held at vdd through a fast ramp, so hold_n starts low
 XPC1   vdd     slow_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=2     l=2    nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 *==============================================================================
