@@ -8,10 +8,13 @@
     python3 benches/part.py [DIR]
 
 DIR defaults to $SIGNOFF_DIR and holds part_corner.txt, part_trim.txt and
-part_repeat.txt as the deck writes them. Figures are printed as
-'name = number', and every measured quantity goes to DIR/part.json. INL and
-DNL are in end-point LSB. A fault in the input, or a repeated first point
-whose taps moved by more than 1 uV, exits 1.
+part_repeat.txt as the deck writes them: one row at the operating point
+(time 0), one at the end of each state's dwell, and, for the corner and the
+trim, a last row back at state 0. Figures are printed as 'name = number', and
+every measured quantity goes to DIR/part.json. INL and DNL are in end-point
+LSB. A fault in the input, a last row more than 2 uV from the operating point
+(the transient did not settle), or a repeated operating point whose taps moved
+by more than 1 uV, exits 1.
 """
 
 import json
@@ -28,13 +31,14 @@ NODES = 33
 CAL_BITS = 8
 CAL_MID = 128
 REPEAT_LIMIT_V = 1e-6
+SETTLE_LIMIT_V = 2e-6
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.8
 
 FILES = {"corner": "part_corner.txt", "trim": "part_trim.txt", "repeat": "part_repeat.txt"}
 
 # column names of the deck's wrdata and their short names
-COLUMNS = {"v-sweep": "state", "v(temp_probe)": "temp", "v(vdd)": "vdd",
+COLUMNS = {"time": "time", "v(state)": "state", "v(temp_probe)": "temp", "v(vdd)": "vdd",
            "v(vrefh)": "vrefh", "v(vrefl)": "vrefl",
            "v(xdac.even)": "even", "v(xdac.odd)": "odd", "v(xdac.e)": "e", "v(xdac.o)": "o",
            "v(xdac.tree)": "tree", "v(xdac.sum)": "sum", "v(vout)": "vout"}
@@ -82,17 +86,48 @@ def read_rows(path):
         if not all(math.isfinite(value) for value in values):
             raise PartError(f"{path}: line {number} holds a value that is not finite")
         row = dict(zip(names, values))
-        index = round(row["v-sweep"])
-        if abs(row["v-sweep"] - index) > 1e-6:
-            continue
-        if not 0 <= index < len(STATES):
-            raise PartError(f"{path}: line {number} is at state {index}, beyond the table")
-        row = {short: row[name] for name, short in COLUMNS.items()}
-        row["segment"], row["node"], row["cal"] = STATES[index]
-        rows.append(row)
+        rows.append({short: row[name] for name, short in COLUMNS.items()})
     if not rows:
         raise PartError(f"{path}: no rows")
     return rows
+
+
+def state_of(row, source):
+    """The state a row was read at, which must be whole."""
+    index = round(row["state"])
+    if abs(row["state"] - index) > 1e-6:
+        raise PartError(f"{source}: row at {row['time'] * 1e6:.3f} us lies between states")
+    if not 0 <= index < len(STATES):
+        raise PartError(f"{source}: row at {row['time'] * 1e6:.3f} us is at state {index}, "
+                        "beyond the table")
+    return index
+
+
+def split_run(rows, source):
+    """Operating point, the state readings in order, and the return to state 0."""
+    if rows[0]["time"] != 0.0 or state_of(rows[0], source) != 0:
+        raise PartError(f"{source}: the first row is not the operating point at state 0")
+    if len(rows) != len(STATES) + 2:
+        raise PartError(f"{source}: {len(rows)} rows, the deck writes {len(STATES) + 2}")
+    readings = []
+    for expected, row in enumerate(rows[1:-1]):
+        index = state_of(row, source)
+        if index != expected:
+            raise PartError(f"{source}: state {index} read where state {expected} belongs")
+        row = dict(row)
+        row["segment"], row["node"], row["cal"] = STATES[index]
+        readings.append(row)
+    if state_of(rows[-1], source) != 0:
+        raise PartError(f"{source}: the last row is not back at state 0")
+    return rows[0], readings, rows[-1]
+
+
+def voltage_shift(first, again, names):
+    """Largest change of the named readings between two rows."""
+    return max(abs(again[name] - first[name]) for name in names)
+
+
+VOLTAGES = [name for name in COLUMNS.values() if name not in ("time", "state", "temp")]
 
 
 def _is_number(text):
@@ -240,19 +275,6 @@ def figures(part):
             "lsb_v": float(lsb)}, volts, inl, dnl
 
 
-def repeat_shift(corner_rows, repeat_rows):
-    """Largest tap change of the repeated first point, and of any node."""
-    first = index_rows(corner_rows, "corner")
-    again = index_rows(repeat_rows, "repeat")
-    common = [key for key in again if key in first]
-    if not common:
-        raise PartError("the repeated point matches no point of the corner's run")
-    taps = max(abs(again[key][bus] - first[key][bus]) for key in common for bus in ("even", "odd"))
-    nodes = max(abs(again[key][name] - first[key][name])
-                for key in common for name in COLUMNS.values() if name not in ("state", "temp"))
-    return taps, nodes
-
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -266,19 +288,23 @@ def _plain(value):
 
 def run(folder):
     folder = Path(folder)
-    corner_rows = read_rows(folder / FILES["corner"])
-    trim_rows = read_rows(folder / FILES["trim"])
+    runs = {name: split_run(read_rows(folder / FILES[name]), FILES[name])
+            for name in ("corner", "trim")}
     repeat_rows = read_rows(folder / FILES["repeat"])
+    if repeat_rows[0]["time"] != 0.0 or state_of(repeat_rows[0], FILES["repeat"]) != 0:
+        raise PartError(f"{FILES['repeat']}: the first row is not the operating point at state 0")
 
     report = {"lsb": "end-point", "conditions": {}}
     printed = {}
-    for name, rows, suffix in (("corner", corner_rows, ""), ("trim", trim_rows, "_trim_cond")):
+    for name, suffix in (("corner", ""), ("trim", "_trim_cond")):
+        operating_point, rows, back = runs[name]
         part = parameters(rows, FILES[name])
         numbers, volts, inl, dnl = figures(part)
         entry = {key: _plain(value) for key, value in part.items()}
         entry.update({"figures": numbers, "vout_v": _plain(volts),
                       "inl_lsb": _plain(inl), "dnl_lsb": _plain(dnl),
-                      "readings": rows})
+                      "operating_point": operating_point, "readings": rows, "return": back,
+                      "settle_shift_v": voltage_shift(operating_point, back, VOLTAGES)})
         report["conditions"][name] = entry
         for key in ("inl_untrim_lsb", "dnl_untrim_lsb", "zigzag_lsb"):
             printed[key + suffix] = numbers[key]
@@ -286,10 +312,12 @@ def run(folder):
     trim = report["conditions"]["trim"]
     if abs(trim["temp_c"] - TRIM_TEMP_C) > 1e-6 or abs(trim["vdd_v"] - TRIM_VDD_V) > 5e-3:
         raise PartError(f"trim condition ran at {trim['temp_c']:.2f} C and {trim['vdd_v']:.4f} V")
-    if abs(repeat_rows[0]["temp"] - corner_rows[0]["temp"]) > 1e-6:
+    first = runs["corner"][0]
+    if abs(repeat_rows[0]["temp"] - first["temp"]) > 1e-6:
         raise PartError(f"repeated point ran at {repeat_rows[0]['temp']:.2f} C, "
-                        f"the corner at {corner_rows[0]['temp']:.2f} C")
-    taps, nodes = repeat_shift(corner_rows, repeat_rows)
+                        f"the corner at {first['temp']:.2f} C")
+    taps = voltage_shift(first, repeat_rows[0], ("even", "odd"))
+    nodes = voltage_shift(first, repeat_rows[0], VOLTAGES)
     report["repeat_tap_shift_v"] = taps
     report["repeat_node_shift_v"] = nodes
     (folder / "part.json").write_text(json.dumps(report, indent=1) + "\n")
@@ -303,6 +331,11 @@ def run(folder):
     for name, number in printed.items():
         print(f"{name} = {number:.6g}")
     print(f"repeat_shift_uv = {taps * 1e6:.6g}")
+    settle = max(report["conditions"][name]["settle_shift_v"] for name in ("corner", "trim"))
+    print(f"settle_shift_uv = {settle * 1e6:.6g}")
+    if settle > SETTLE_LIMIT_V:
+        raise PartError(f"the return to state 0 lies {settle * 1e6:.3f} uV from the operating "
+                        "point, so the transient did not settle")
     if taps > REPEAT_LIMIT_V:
         raise PartError(f"taps of the repeated first point moved by {taps * 1e6:.3f} uV, "
                         "so the mismatch draw did not survive the temperature change")

@@ -29,14 +29,24 @@ rtemp  temp_probe 0      1k
 *==============================================================================
 * operating points
 *==============================================================================
-* The control section sweeps vstate over the points in one DC sweep, which
-* starts each point from the last solution. States 0 to 16 close segments 0,
-* 2, ..., 30 and 31 at cal 128, which puts each buffer on each of its taps.
-* Segment 0 is read at node 0 (code 0) and segment 31 at node 1 (code 1023),
-* the two levels of the output amplifier. States 17 to 24 hold code 512 at
-* cal 0 and at each single bit below bit 7. The post script keeps the whole
-* states and holds the same table.
-vstate   state      0      0
+* One transient steps vstate through the states, each held 20 us after a
+* 1 us edge, and then back to state 0; the control section reads the end of
+* each dwell. A DC sweep does not serve: in the kit's hsa mode Newton does
+* not converge from the last point, so every point restarts gmin stepping
+* (about 20 s at tt), while a transient step converges in a few iterations.
+* States 0 to 16 close segments 0, 2, ..., 30 and 31 at cal 128, which puts
+* each buffer on each of its taps. Segment 0 is read at node 0 (code 0) and
+* segment 31 at node 1 (code 1023), the two levels of the output amplifier.
+* States 17 to 24 hold code 512 at cal 0 and at each single bit below bit 7.
+* The post script holds the same table.
+vstate   state      0      pwl(
++ 0 0  20u 0  21u 1  40u 1  41u 2  60u 2  61u 3  80u 3
++ 81u 4  100u 4  101u 5  120u 5  121u 6  140u 6  141u 7  160u 7
++ 161u 8  180u 8  181u 9  200u 9  201u 10  220u 10  221u 11  240u 11
++ 241u 12  260u 12  261u 13  280u 13  281u 14  300u 14  301u 15  320u 15
++ 321u 16  340u 16  341u 17  360u 17  361u 18  380u 18  381u 19  400u 19
++ 401u 20  420u 20  421u 21  440u 21  441u 22  460u 22  461u 23  480u 23
++ 481u 24  500u 24  501u 0)
 rstate   state      0      1k
 
 *==============================================================================
@@ -402,12 +412,11 @@ save v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.xfine.n26) v(xdac.xfine.n27) v(xdac.xfine.n28) v(xdac.xfine.n29) v(xdac.xfine.n30)
 + v(xdac.xfine.n31)
 
-* A point whose Newton iteration from the last solution fails falls back to
-* gmin stepping, and noopiter skips the direct attempt there. In the kit's
-* hsa compatibility mode every point of the tt runs fell back, so the sweep
-* costs as much as separate operating points. reltol is tightened so that
-* any continued point agrees with an operating point. reset clears options,
-* so they are set again after each one.
+* The operating point at time 0 starts from zero with gmin stepping, and
+* noopiter skips the direct attempt that fails there. linearize puts the
+* rows on the 20 us grid, the ends of the dwells, where the source's corners
+* are time points. reltol is tightened for microvolt readings. reset clears
+* options, so they are set again after each one.
 option reltol=1e-5 noopiter
 
 *------------------------------------------------------------------------------
@@ -415,9 +424,10 @@ option reltol=1e-5 noopiter
 *------------------------------------------------------------------------------
 let corner_supply = supply
 let corner_temp   = 0
-dc vstate 0 24 1
+tran 20u 520u 0 1u
 let corner_temp = v(temp_probe)[0]
-wrdata part_corner.txt v(temp_probe) v(vdd) v(vrefh) v(vrefl)
+linearize
+wrdata part_corner.txt v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
 + v(xdac.xfine.n1) v(xdac.xfine.n2) v(xdac.xfine.n3) v(xdac.xfine.n4) v(xdac.xfine.n5)
 + v(xdac.xfine.n6) v(xdac.xfine.n7) v(xdac.xfine.n8) v(xdac.xfine.n9) v(xdac.xfine.n10)
@@ -434,8 +444,9 @@ destroy all
 alterparam vdd = 1.8
 reset
 option temp=27 reltol=1e-5 noopiter
-dc vstate 0 24 1
-wrdata part_trim.txt v(temp_probe) v(vdd) v(vrefh) v(vrefl)
+tran 20u 520u 0 1u
+linearize
+wrdata part_trim.txt v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
 + v(xdac.xfine.n1) v(xdac.xfine.n2) v(xdac.xfine.n3) v(xdac.xfine.n4) v(xdac.xfine.n5)
 + v(xdac.xfine.n6) v(xdac.xfine.n7) v(xdac.xfine.n8) v(xdac.xfine.n9) v(xdac.xfine.n10)
@@ -449,13 +460,15 @@ destroy all
 *------------------------------------------------------------------------------
 * first point again at the corner's conditions
 *------------------------------------------------------------------------------
-* Both this point and the first start from zero with gmin stepping, so equal
-* taps show that the mismatch draw survived the temperature change.
+* Both this operating point and the corner's first start from zero with gmin
+* stepping, so equal taps show that the mismatch draw survived the
+* temperature change.
 alterparam vdd = $&corner_supply
 reset
 option temp=$&corner_temp reltol=1e-5 noopiter
-dc vstate 0 0 1
-wrdata part_repeat.txt v(temp_probe) v(vdd) v(vrefh) v(vrefl)
+tran 20u 20u 0 1u
+linearize
+wrdata part_repeat.txt v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 + v(xdac.even) v(xdac.odd) v(xdac.e) v(xdac.o) v(xdac.tree) v(xdac.sum) v(vout)
 + v(xdac.xfine.n1) v(xdac.xfine.n2) v(xdac.xfine.n3) v(xdac.xfine.n4) v(xdac.xfine.n5)
 + v(xdac.xfine.n6) v(xdac.xfine.n7) v(xdac.xfine.n8) v(xdac.xfine.n9) v(xdac.xfine.n10)

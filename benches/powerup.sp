@@ -1,14 +1,18 @@
 crudac powerup bench
 * ------------------------------------------------------------------------------
 * powerup.sp
-* Output during supply ramp and slow supply sweep
+* Output during fast and slow supply ramps
 * ------------------------------------------------------------------------------
 .include $ROOT/cells/crudac_analog.sp
 
 *==============================================================================
 * supplies and references
 *==============================================================================
-vvdd   vdd_src 0 dc 0 pwl(0 0 1u {vdd})
+* fast edge, 1 us, and slow limit, 0.5 ms, one at a time by the gains
+vfast  fast    0 dc 0 pwl(0 0 1u {vdd})
+vslow  slow    0 dc 0 pwl(0 0 0.5m {vdd})
+efast  vdd_src vdd_b fast 0 1
+eslow  vdd_b   0     slow 0 0
 rvdd   vdd_src vdd 1
 cvdd   vdd 0 100p
 vrefh  vrefh_src 0 {vrefh}
@@ -22,13 +26,15 @@ iibias 0 ibias {ibias}
 *==============================================================================
 * up before the analog supply
 vfirst  first 0 {vdd}
-* unpowered until 50 us after the ramp
-vlate   late  0 dc 0 pwl(0 0 51u 0 51.5u {vdd})
+* unpowered until 50 us after the fast or the slow ramp
+vlate   late      0 dc 0 pwl(0 0 51u 0 51.5u {vdd})
+vlates  late_slow 0 dc 0 pwl(0 0 551u 0 551.5u {vdd})
 
 * level = gain times first, the analog supply or late, one gain at a time
-efirst  level_src  level_a  first 0 0
-efollow level_a    level_b  vdd   0 0
-elate   level_b    0        late  0 0
+efirst  level_src  level_a  first     0 0
+efollow level_a    level_b  vdd       0 0
+elate   level_b    level_c  late      0 0
+elates  level_c    0        late_slow 0 0
 rlevel  level_src  on       500
 
 *==============================================================================
@@ -47,47 +53,35 @@ cload vout 0 {cload}
 set num_threads=1
 save v(vout)
 
-* The slow limit takes one operating point a supply level, since a DC sweep
-* restarts gmin stepping at nearly every step of this circuit. The levels
-* bracket the detector trip at every corner (0.95 to 1.55 V). They start at
-* 0.7 V: below that every device is off at ss, -40 C, and the operating
-* point follows the simulator's gmin (0.32 V at 1 pS, 4 mV at 1 fS, at
-* 0.5 V), not the circuit. The transient ramp covers that range.
+* The slow limit is a supply ramp 500 times slower than the fast edge and
+* 50 times slower than the hold's own release ramp, which passes every
+* level quasi-statically. A DC sweep does not serve: in the kit's hsa mode
+* Newton does not converge from the last point, so every level restarts
+* gmin stepping (about 20 s of crudac_analog at tt), and DC levels miss a
+* fault of the release order at a slowly rising supply.
 
 * logic first
 alter @efirst[gain] = 1
 tran 0.1u 16u 0 0.25u
 meas tran ramp_first max v(vout)
 set ramp_first = "$&ramp_first"
-set sweep_first = 0
-foreach supply 0.7 1.0 1.1 1.3 1.5 1.6
-  alter vvdd dc = $supply
-  op
-  let level = v(vout)
-  echo "first at $supply V: vout = $&level"
-  if level > $sweep_first
-    set sweep_first = "$&level"
-  end
-end
-alter vvdd dc = 0
+alter @efast[gain] = 0
+alter @eslow[gain] = 1
+tran 1u 0.52m 0 5u
+meas tran slow_first max v(vout)
+set slow_first = "$&slow_first"
 
 * logic with the supply
 alter @efirst[gain] = 0
 alter @efollow[gain] = 1
+tran 1u 0.52m 0 5u
+meas tran slow_follow max v(vout)
+set slow_follow = "$&slow_follow"
+alter @eslow[gain] = 0
+alter @efast[gain] = 1
 tran 0.1u 16u 0 0.25u
 meas tran ramp_follow max v(vout)
 set ramp_follow = "$&ramp_follow"
-set sweep_follow = 0
-foreach supply 0.7 1.0 1.1 1.3 1.5 1.6
-  alter vvdd dc = $supply
-  op
-  let level = v(vout)
-  echo "follow at $supply V: vout = $&level"
-  if level > $sweep_follow
-    set sweep_follow = "$&level"
-  end
-end
-alter vvdd dc = 0
 
 * logic unpowered, every input low
 alter @efollow[gain] = 0
@@ -96,20 +90,17 @@ tran 0.1u 66u 0 0.5u
 meas tran ramp_late max v(vout)
 meas tran final_late avg v(vout) from=63u to=66u
 set ramp_late = "$&ramp_late"
-set sweep_late = 0
-foreach supply 0.7 1.3 1.6
-  alter vvdd dc = $supply
-  op
-  let level = v(vout)
-  echo "late at $supply V: vout = $&level"
-  if level > $sweep_late
-    set sweep_late = "$&level"
-  end
-end
-alter vvdd dc = 0
+alter @elate[gain] = 0
+alter @elates[gain] = 1
+alter @efast[gain] = 0
+alter @eslow[gain] = 1
+tran 1u 0.566m 0 5u
+meas tran slow_late max v(vout)
+meas tran final_slow_late avg v(vout) from=0.563m to=0.566m
+set slow_late = "$&slow_late"
 
 let peak = $ramp_first
-foreach figure $ramp_follow $ramp_late $sweep_first $sweep_follow $sweep_late
+foreach figure $ramp_follow $ramp_late $slow_first $slow_follow $slow_late
   if $figure > peak
     let peak = $figure
   end

@@ -26,13 +26,13 @@ xvtoi   vrefh vrefl ib_vtoi ical ihalf vdd vss crudac_vtoi
 xcaldac cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 ical ihalf sum vout vdd vss crudac_caldac
 
 * output amplifier
-xout tree sum vout ib_out hold_n vdd vss crudac_outamp
+xout tree sum vout ib_out amp_n vdd vss crudac_outamp
 
 * power-up and idle hold
 xhold ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ even odd vout hold_n vdd vss crudac_hold
++ even odd vout hold_n amp_n vdd vss crudac_hold
 
 * wire estimates
 cwe    e     vss 30f

@@ -5,7 +5,7 @@
 .subckt crudac_hold ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ even odd vout hold_n vdd vss
++ even odd vout hold_n amp_n vdd vss
 
 *==============================================================================
 * bias from the input diode
@@ -84,15 +84,23 @@ XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=20    l=15   nf
 *==============================================================================
 * output clamp
 *==============================================================================
-* NAND of detect and hold_n. detect is held at ground by the bias sink at
-* any supply below one V_SG, so the clamp is on from the first tenths of a
-* volt, and lets go at hold_n near 0.5 V, well before the amplifier does.
-XPV0   clamp   detect  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42  l=1    nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* Inverter of hold_n alone, so every release follows the one hold_n ramp in
+* a fixed order at any supply and ramp rate. hold_n starts at ground, so the
+* clamp is on from the first tenths of a volt, and lets go at hold_n near
+* 0.5 V (strong NMOS), before the buses.
 XPV1   clamp   hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-XNV1   clamp   hold_n  mid4    vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
-XNV2   mid4    detect  vss     vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
+XNV1   clamp   hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 * holds VOUT from the first tenths of a volt, before any amplifier is biased
 XNV0   vout    clamp   vss     vss     sky130_fd_pr__nfet_01v8 w=10    l=0.15 nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
+
+*==============================================================================
+* amplifier hold
+*==============================================================================
+* The complement of the clamp, so the amplifier is held whenever VOUT is and
+* cannot wind up against the clamp at any supply. Strong NMOS, weak PMOS: amp_n
+* rises only once the clamp is near one V_TN and XNV0 has let go.
+XPA0   amp_n   clamp   vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42  l=2    nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA0   amp_n   clamp   vss     vss     sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 *==============================================================================
 * bus clamps

@@ -148,11 +148,13 @@ the run that covers it.
        supply so that its own output device holds VOUT at ground, and holds
        the tap buses near ground. Once the supply detector has tripped and a
        tap is selected, one 0.2 V/us ramp lets go of the clamp, then the
-       amplifier, then the buses. The amplifiers' PMOS mirrors moved to L 1 um
+       amplifier, then the buses; the clamp is an inverter of hold_n and the
+       amplifier's hold its complement, so the order holds at any supply and
+       ramp rate (failure 5.8). The amplifiers' PMOS mirrors moved to L 1 um
        so that the DAC is accurate from the detector trip upwards.
      - Runs now: ``powerup.peak_v`` (row ``powerup_peak``, at most 0.25 V)
-       at every locked corner, 1 us ramp and supply levels from 0.7 to 1.6 V, in three cases; the
-       crossed corners in the corner table.
+       at every locked corner, a 1 us and a 0.5 ms supply ramp in each of
+       three cases; the crossed corners in the corner table.
    * - 17
      - The bridges' high level is the final supply from time zero, which
        hides the order in which the host logic and the analog supply come
@@ -228,7 +230,10 @@ the run that covers it.
        250 CPU-minutes.
      - serious
      - Part deck near 30 operating points a condition, the MSB fault on one
-       part at tt, the slow power-up limit as a DC sweep.
+       part at tt, the slow power-up limit as a DC sweep. Since every DC
+       point restarts gmin stepping in the kit's hsa mode (about 20 s, failure
+       4.11), the part deck steps its 25 states in one transient and the slow
+       power-up limit is a 0.5 ms supply ramp instead.
      - Runs now: the CI time and each bench's CPU time in the resolving
        note. Later: the model bench.
    * - 27

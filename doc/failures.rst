@@ -120,7 +120,8 @@ crudac failures
 
 4.5 DC sweep of the supply too slow
    Every point of a 20 mV DC sweep of crudac_analog restarted gmin stepping,
-   and three sweeps took over 10 minutes a corner. The sweep steps 100 mV.
+   and three sweeps took over 10 minutes a corner. The sweep first stepped
+   100 mV, and is now a slow supply ramp (4.11, 5.8).
 
 4.6 Nets of the whole circuit probed at deck level
    The part deck first read v(even), which does not exist at deck level, and
@@ -146,6 +147,20 @@ crudac failures
 4.10 Post figures read from the wrong log
    A post script's figures go to post.log, not run.log, so the first seed
    table missed the part figures. The table reads both.
+
+4.11 Every DC point restarts gmin stepping
+   Under signoff's ngbehavior=hsa, Newton does not converge even from a
+   converged solution: a DC sweep of an unconnected source over three
+   points fell back to gmin stepping at all three, for crudac_analog, for
+   the tap buffer alone, and for a PMOS mirror feeding one PMOS of L 0.2 um;
+   without hsa only the first point did. With the extracted core one
+   operating point of crudac_analog takes about 2000 iterations, 18 to 20 s
+   at tt, and the part deck took over 13 minutes a run. Transient steps
+   converge in a few iterations. The part deck now steps its states in one
+   transient at reltol 1e-5 with 20 us dwells, and its post script fails a
+   run whose return to state 0 lies more than 2 uV from the operating point
+   (0.40 uV at tt, the sim of part at tt on the work tree of this change);
+   the power-up deck takes the slow limit as a 0.5 ms supply ramp.
 
 5. Power-up hold
 ================
@@ -190,6 +205,19 @@ crudac failures
    step. The buses are now held near ground until the amplifier has let go,
    so it leaves its hold following 0 V and then follows the buses up as an
    ordinary step.
+
+5.8 Release order at a slowly rising supply
+   The first run of a 1 ms supply ramp took VOUT to 0.372 V at tt with the
+   logic up first, where the DC levels of 0.7 to 1.6 V had read at most
+   0.202 V. The clamp was a NAND of detect and hold_n, and at a slow ramp
+   hold_n rose while detect still sat near 0.4 V: the buses and then the
+   amplifier were let go while the clamp still held VOUT, the amplifier's
+   first stage railed against it, and VOUT jumped when the clamp let go some
+   30 us later. The clamp is now an inverter of hold_n alone, and the
+   amplifier's hold is the clamp's complement (amp_n), so that at any supply
+   and ramp rate the clamp lets go first, then the amplifier, then the
+   buses. The same ramp then read 0.213 V at tt (scratch run), and the
+   powerup bench keeps a slow ramp in all three cases.
 
 6. Layout
 =========

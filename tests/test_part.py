@@ -72,24 +72,31 @@ def short_rows(spec):
     return rows
 
 
-def wrdata_text(rows):
-    """Rows at whole states, each followed by a point part-way to the next."""
-    names = ["v-sweep"] + list(rows[0])
+DWELL = 20e-6
+
+
+def wrdata_text(rows, back_shift=0.0):
+    """The deck's rows: the operating point at time 0, the end of each state's
+    dwell, and the return to state 0, whose odd tap is moved by back_shift."""
+    names = ["time", "v(state)"] + list(rows[0])
+    back = dict(rows[0])
+    back["v(xdac.odd)"] += back_shift
+    timed = [(0.0, 0, rows[0])]
+    timed += [((number + 1) * DWELL, number, row) for number, row in enumerate(rows)]
+    if len(rows) > 1:
+        timed.append(((len(rows) + 1) * DWELL, 0, back))
     lines = [" ".join(names)]
-    for number, row in enumerate(rows):
-        lines.append(" ".join(f"{value:.12e}" for value in [number] + list(row.values())))
-        if number + 1 < len(rows):
-            lines.append(" ".join(f"{value:.12e}" for value in [number + 0.5]
-                                  + [0.0] * len(row)))
+    for time, state, row in timed:
+        lines.append(" ".join(f"{value:.12e}" for value in [time, state] + list(row.values())))
     return "\n".join(lines) + "\n"
 
 
-def write_part(folder, corner, trim=None, repeat_shift=0.0):
+def write_part(folder, corner, trim=None, repeat_shift=0.0, back_shift=0.0):
     trim = trim or ideal_part()
     corner_rows = [reading(corner, *point) for point in states()]
     repeat = dict(corner_rows[0])
     repeat["v(xdac.odd)"] += repeat_shift
-    (folder / "part_corner.txt").write_text(wrdata_text(corner_rows))
+    (folder / "part_corner.txt").write_text(wrdata_text(corner_rows, back_shift))
     (folder / "part_trim.txt").write_text(wrdata_text([reading(trim, *point)
                                                         for point in states()]))
     (folder / "part_repeat.txt").write_text(wrdata_text([repeat]))
@@ -202,6 +209,18 @@ def test_repeat_within_a_microvolt_passes(tmp_path):
     assert part.main(["part.py", str(tmp_path)]) == 0
 
 
+def test_return_that_did_not_settle_fails(tmp_path, capsys):
+    write_part(tmp_path, ideal_part(), back_shift=3e-6)
+    assert part.main(["part.py", str(tmp_path)]) == 1
+    assert "lies 3.000 uV from the operating point" in capsys.readouterr().err
+
+
+def test_return_within_two_microvolts_passes(tmp_path, capsys):
+    write_part(tmp_path, ideal_part(), back_shift=1.5e-6)
+    assert part.main(["part.py", str(tmp_path)]) == 0
+    assert "settle_shift_uv = 1.5" in capsys.readouterr().out
+
+
 def test_trim_condition_not_at_27_c_fails(tmp_path, capsys):
     write_part(tmp_path, ideal_part(temp=105.0), trim=ideal_part(temp=105.0))
     assert part.main(["part.py", str(tmp_path)]) == 1
@@ -220,7 +239,12 @@ def test_missing_file_fails(tmp_path, capsys):
     (lambda text: text.replace("v(xdac.odd)", "v(xdac.odd2)", 1), "lacks v(xdac.odd)"),
     (lambda text: text.rsplit(" ", 1)[0] + "\n", "fields, the header"),
     (lambda text: text.replace("2.000000000000e-01", "nan", 1), "not finite"),
-    (lambda text: "\n".join(text.splitlines()[:5]) + "\n", "no reading at segment"),
+    (lambda text: "\n".join(text.splitlines()[:5]) + "\n", "4 rows, the deck writes 27"),
+    (lambda text: text.replace("\n2.000000000000e-05 0.000000000000e+00",
+                               "\n2.000000000000e-05 5.000000000000e-01", 1), "lies between states"),
+    (lambda text: text.replace("\n4.000000000000e-05 1.000000000000e+00",
+                               "\n4.000000000000e-05 2.000000000000e+00", 1),
+     "state 2 read where state 1 belongs"),
     (lambda text: "", "no rows"),
 ])
 def test_garbled_input_fails(tmp_path, capsys, damage, message):
