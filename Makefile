@@ -40,7 +40,7 @@ $(SEQUENCES) &: benches/sequence.py
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
-typ: $(COSIM) $(SEQUENCES)
+typ: $(COSIM) $(SEQUENCES) gds
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 	$(PYTHON) doc/plot_vout.py $(TYP_RUN)/vout.txt benches/typ.json build/typ_vout.png
 
@@ -92,16 +92,16 @@ define sweep
 endef
 
 # every deck bench at every locked corner
-corners: $(COSIM) $(SEQUENCES)
+corners: $(COSIM) $(SEQUENCES) gds
 	$(call sweep,corners,$(CONFIG),$(SWEEP) corners $(CONFIG),$(SWEEP) benches $(CONFIG))
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSED_BENCHES := step cal_step buffer_offset powerup tapbuf_loop outamp_loop vtoi_loop
 
-crossed: $(COSIM) $(SEQUENCES)
+crossed: $(COSIM) $(SEQUENCES) gds
 	$(call sweep,crossed,$(CROSSED),$(SWEEP) corners $(CROSSED) --own,echo $(CROSSED_BENCHES))
 
-mc:
+mc: gds
 	@mkdir -p build/mc
 	@others=$$($(SWEEP) corners $(CONFIG) --others) || exit 1; \
 	failed=""; \
@@ -127,7 +127,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM) $(SEQUENCES)
+signoff: $(COSIM) $(SEQUENCES) gds
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
