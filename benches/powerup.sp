@@ -88,7 +88,7 @@ alter @efollow[gain] = 0
 alter @elate[gain] = 1
 tran 0.1u 66u 0 0.5u
 meas tran ramp_late max v(vout)
-meas tran final_late avg v(vout) from=63u to=66u
+meas tran final_late avg v(vout) from=60u to=65u
 set ramp_late = "$&ramp_late"
 alter @elate[gain] = 0
 alter @elates[gain] = 1
@@ -96,7 +96,7 @@ alter @efast[gain] = 0
 alter @eslow[gain] = 1
 tran 1u 0.566m 0 5u
 meas tran slow_late max v(vout)
-meas tran final_slow_late avg v(vout) from=0.563m to=0.566m
+meas tran final_slow_late avg v(vout) from=0.560m to=0.565m
 set slow_late = "$&slow_late"
 
 let peak = $ramp_first

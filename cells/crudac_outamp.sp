@@ -29,7 +29,7 @@ XN6    out     o1      vss     vss     sky130_fd_pr__nfet_01v8 w=60    l=0.5  nf
 XP8    out     ib      vdd     vdd     sky130_fd_pr__pfet_01v8 w=180   l=1    nf=72  ad=26.1    as=26.825  pd=200.88  ps=206.46  $ 9x diode, slews 20 pF at 1 V/us
 
 * hold, first-stage output to vdd so that the output device pulls VOUT to ground
-XP9    o1      hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=2     l=1    nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ L 1 um, driven low by the hold cell while VOUT is clamped
+XP9    o1      hold_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ L 0.5 um, holds o1 against the first stage down to a 1 V supply
 
 * compensation
 XR0    o1      rz      vss     sky130_fd_pr__res_high_po w=1    l=22   $ zero near the output pole

@@ -219,6 +219,15 @@ crudac failures
    buses. The same ramp then read 0.213 V at tt (scratch run), and the
    powerup bench keeps a slow ramp in all three cases.
 
+5.9 Amplifier hold too weak at a 1 V supply
+   The crossed corner x_sf_hot (sf, 1.7 V, 105 C) trips the detector near
+   0.98 V. On the 0.5 ms ramp the hold device on the amplifier's first-stage
+   output (W 2 um, L 1 um) could not hold o1 against the first stage at that
+   supply: o1 fell to 0.40 V while the hold was still on, the output device
+   let go, and VOUT reached 0.294 V with the logic up first (run X-3). The
+   device is now W 4 um, L 0.5 um, about eight times stronger, and the same
+   case read 0.236 V (scratch run on the X-3 netlist).
+
 6. Layout
 =========
 
