@@ -8,9 +8,13 @@ crudac powerup bench
 *==============================================================================
 * supplies and references
 *==============================================================================
-* fast edge, 1 us, and slow limit, 0.5 ms, one at a time by the gains
+* fast edge, 1 us, and slow limit, 0.5 ms, one at a time by the gains. The
+* slow ramp takes its first 0.3 V in 1 us, as fast as the fast edge: from
+* zero supply at 105 C the integrator took 0.3 ns steps for 2 us there
+* while the buses discharged, 15 CPU-minutes at ff_hot. The DC sweep that
+* it replaces began at 0.7 V.
 vfast  fast    0 dc 0 pwl(0 0 1u {vdd})
-vslow  slow    0 dc 0 pwl(0 0 0.5m {vdd})
+vslow  slow    0 dc 0 pwl(0 0 1u 0.3 0.5m {vdd})
 efast  vdd_src vdd_b fast 0 1
 eslow  vdd_b   0     slow 0 0
 rvdd   vdd_src vdd 1
@@ -96,7 +100,6 @@ alter @efast[gain] = 0
 alter @eslow[gain] = 1
 tran 1u 0.566m 0 5u
 meas tran slow_late max v(vout)
-meas tran final_slow_late avg v(vout) from=0.560m to=0.565m
 set slow_late = "$&slow_late"
 
 let peak = $ramp_first

@@ -157,10 +157,25 @@ crudac failures
    operating point of crudac_analog takes about 2000 iterations, 18 to 20 s
    at tt, and the part deck took over 13 minutes a run. Transient steps
    converge in a few iterations. The part deck now steps its states in one
-   transient at reltol 1e-5 with 20 us dwells, and its post script fails a
-   run whose return to state 0 lies more than 2 uV from the operating point
-   (0.40 uV at tt, the sim of part at tt on the work tree of this change);
-   the power-up deck takes the slow limit as a 0.5 ms supply ramp.
+   transient at reltol 1e-5, and its post script fails a run whose return to
+   state 0 lies more than 2 uV from the operating point (0.40 uV at tt with
+   20 us dwells, a sim of part at tt on the work tree of this change); the
+   power-up deck takes the slow limit as a 0.5 ms supply ramp.
+
+4.12 Dwell too short at ss, 105 C
+   With 20 us dwells one of the five ss_hot seeds of run MC-2 returned to
+   state 0 2.77 uV from its operating point, on the fine nodes next to
+   buffer O after the 0.26 V step back from tap 17, and failed its post
+   script; the other 34 seeds read 0.07 to 1.98 uV. The dwells are now
+   40 us with a 2 us time-step ceiling.
+
+4.13 Slow ramp from zero supply at 105 C
+   The first slow power-up ramps spent most of their time in the first 2 us,
+   where the buses discharge through the selected tap switches with every
+   amplifier unpowered: 0.3 ns steps and 25 Newton iterations a step, about
+   50000 iterations for one ramp at ff_hot against 2100 at tt. The slow ramp
+   now takes its first 0.3 V in 1 us; the same ramp then took 2100
+   iterations at ff_hot and read 0.235 V against 0.233 V.
 
 5. Power-up hold
 ================
@@ -227,6 +242,18 @@ crudac failures
    let go, and VOUT reached 0.294 V with the logic up first (run X-3). The
    device is now W 4 um, L 0.5 um, about eight times stronger, and the same
    case read 0.236 V (scratch run on the X-3 netlist).
+
+5.10 Output error just above a low trip
+   At x_ff_hot_lv_low (ff, 1.7 V, 105 C, low resistors) the detector trips
+   near 0.94 V. With 5.9 in, the 0.5 ms ramp with the logic following the
+   supply read 0.2518 V (run X-4): the DAC runs at 0.96 V of supply with the
+   tap buffers about 10 mV and the output amplifier about 16 mV high for
+   lack of headroom, and the step of the buses' release overshoots by about
+   25 mV on top. A slower bus release (the bus-hold pull-down at L 4 um and
+   L 8 um) read 0.234 V and 0.248 V in scratch runs, not monotonic in the
+   release rate, and was not taken. The mend is a detector whose trip
+   spreads less than 0.94 to 1.55 V over the corners; until then the case
+   stands in the pending list with its figure.
 
 6. Layout
 =========
