@@ -162,12 +162,15 @@ crudac failures
    20 us dwells, a sim of part at tt on the work tree of this change); the
    power-up deck takes the slow limit as a 0.5 ms supply ramp.
 
-4.12 Dwell too short at ss, 105 C
+4.12 Return to state 0 off by 2 uV at ss, 105 C
    With 20 us dwells one of the five ss_hot seeds of run MC-2 returned to
    state 0 2.77 uV from its operating point, on the fine nodes next to
    buffer O after the 0.26 V step back from tap 17, and failed its post
-   script; the other 34 seeds read 0.07 to 1.98 uV. The dwells are now
-   40 us with a 2 us time-step ceiling.
+   script; the other 34 seeds read 0.07 to 1.98 uV. It is not settling:
+   40 us dwells with a 2 us step ceiling left seeds 1 and 3 of ss_hot at
+   2.06 and 3.16 uV, vntol 1e-7 left them at 2.01 and 2.82 uV (scratch
+   runs), and reltol 1e-6 did not finish in signoff's 30 minutes. The deck keeps 20 us dwells and the
+   2 uV bar, and the seed stands in the pending list as a miss.
 
 4.13 Slow ramp from zero supply at 105 C
    The first slow power-up ramps spent most of their time in the first 2 us,
@@ -251,9 +254,12 @@ crudac failures
    lack of headroom, and the step of the buses' release overshoots by about
    25 mV on top. A slower bus release (the bus-hold pull-down at L 4 um and
    L 8 um) read 0.234 V and 0.248 V in scratch runs, not monotonic in the
-   release rate, and was not taken. The mend is a detector whose trip
-   spreads less than 0.94 to 1.55 V over the corners; until then the case
-   stands in the pending list with its figure.
+   release rate, and was not taken. With the slow ramp's first 0.3 V taken
+   in 1 us (4.13) the same case read 0.2305 V and x_ff_hot_lv_high 0.2492 V
+   (run X-5): every crossing meets 0.25 V on the committed bench, but the
+   peaks move by 20 mV between ramp shapes, so the margin is not robust.
+   The mend is a detector whose trip spreads less than 0.94 to 1.55 V over
+   the corners.
 
 6. Layout
 =========

@@ -28,8 +28,9 @@ The cells are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, one block a file. The output holds at ground
 from the first tenths of a volt of supply until the supply detector has
 tripped and a tap is selected, and then lets go of the output, the output
-amplifier and the tap buses in that order on one slow ramp, so VOUT never
-rises above the reset output while the supply or the host logic comes up.
+amplifier and the tap buses in that order on one slow ramp, so VOUT stays at
+most 50 mV above the reset output while the supply or the host logic comes
+up, on a fast or a slow supply ramp, at every locked corner.
 
 | cell | function |
 |---|---|
@@ -51,8 +52,8 @@ rises above the reset output while the supply or the host logic comes up.
 
 Every row of the locked limits and the project's own power-up row is listed
 below with its worst figure and corner, the figures at the other corners,
-and its status. The figures come from run CI-4, the `signoff run` of both
-configurations inside `.ci/run` on a clean clone of commit bb5f1e7
+and its status. The figures come from run CI-5, the `signoff run` of both
+configurations inside `.ci/run` on a clean clone of commit ca4d5d6
 (2026-12-20), and are taken from its `spec/values.csv` files. The drawn core
 (coarse string, tap switches and both tap buffers) is extracted from its
 layout in every row; the other blocks are simulated from their schematics
@@ -63,7 +64,7 @@ and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
 | function_typ | at most 1 LSB | 0.05354 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05154, ss_cold 0.03554, ss_hot 0.07387 | met |
+| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05154, ss_cold 0.03564, ss_hot 0.07385 | met |
 | settling | at most 4 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met |
 | settling_stretch | at most 2 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met (stretch) |
 | cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
@@ -71,9 +72,9 @@ and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 | core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.831 mV, tt | (tt only) | met |
 | supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
 | tapbuf_phase_margin | at least 45 deg | 72.69 deg, ff_hot | tt 86.45, ss_cold 95.44, ss_hot 87.72 | met |
-| outamp_phase_margin | at least 45 deg | 71.41 deg, ff_hot | tt 80.81, ss_cold 89.95, ss_hot 82.85 | met |
+| outamp_phase_margin | at least 45 deg | 71.40 deg, ff_hot | tt 80.80, ss_cold 89.94, ss_hot 82.85 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2297 V, ss_hot | tt 0.221, ss_cold 0.2137, ff_hot 0.2185 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2419 V, ff_hot | tt 0.2170, ss_cold 0.2200, ss_hot 0.2300 | met |
 | inl_trimmed_yield | at least 0.9 | not measured | | pending, model and trim not built |
 | inl_trimmed | at most 1.5 LSB | not measured | | pending, model and trim not built |
 | inl_trimmed_stretch | at most 0.5 LSB | not measured | | stretch, model and trim not built |
@@ -87,6 +88,10 @@ and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 | flow_hold_slack | at least 0 ns | not measured | | pending, flow not built |
 | flow_period | at most 20 ns | not measured | | pending, flow not built |
 
+`make corners` on the same commit (run C-2, in `doc/corners.rst`) gave the
+same figures for every bench that both runs hold, and the part deck's
+nominal figures at each corner.
+
 core_buffer_offset_sigma is judged at tt alone, because the locked row sets
 no corners and signoff runs mismatch samples at the typical corner; the same
 offset difference on the same extracted core is judged at every locked
@@ -96,17 +101,30 @@ fails the core's LVS. The core itself passes Magic's and KLayout's DRC with
 no error and matches its schematic in LVS (SIGNOFF PASS core).
 
 The untrimmed linearity of one part comes from the part deck through
-`make mc`. The figures below are from run MC-1, `make mc SEEDS=5` on the
-work tree of commit 1e369a4, before the power-up hold, the amplifier mirror
-change and the drawn core (schematic cells throughout), seeds 1 to 5 at each
-locked corner. The plot `doc/mc_inl.png` shows the same five tt seeds.
+`make mc`. The figures below are from run MC-2, `make mc SEEDS=20` on a
+clean clone of commit cc056f8 (2026-12-20), with the drawn core extracted:
+seeds 1 to 20 at tt and 1 to 5 at each other locked corner. The part deck
+and every block that it reads in DC are the same in the commits since; the
+output amplifier's hold device changed afterwards, and it is off in every
+state of the deck. The table gives the untrimmed end-point INL and DNL over
+all 1024 codes, as magnitudes, at each corner's own supply and temperature.
 
-| corner | untrimmed INL, LSB (mean, sigma, largest) | untrimmed DNL, LSB (mean, sigma, largest) |
-|---|---|---|
-| tt | 1.59, 1.68, 4.56 | 0.054, 0.053, 0.147 |
-| ss_cold | 1.61, 1.74, 4.68 | 0.054, 0.055, 0.151 |
-| ss_hot | 1.59, 1.59, 4.40 | 0.055, 0.050, 0.142 |
-| ff_hot | 1.57, 1.61, 4.42 | 0.054, 0.050, 0.142 |
+| corner | seeds | INL, LSB (mean, sigma, largest) | DNL, LSB (mean, sigma, largest) |
+|---|---|---|---|
+| tt | 20 | 3.09, 2.02, 7.63 | 0.105, 0.063, 0.245 |
+| ss_cold | 5 | 4.03, 1.25, 5.58 | 0.135, 0.040, 0.190 |
+| ss_hot | 5 | 3.56, 1.22, 4.90 | 0.117, 0.038, 0.152 |
+| ff_hot | 5 | 3.67, 1.31, 4.91 | 0.121, 0.041, 0.162 |
+
+The INL is the zigzag of the two buffers' offsets about the taps
+(`doc/mc_inl.png`, the 20 tt seeds). In the same run the buffer offset
+difference had sigma 1.83 mV at tt (20 seeds) and 1.67 to 1.90 mV at the
+other corners (5 seeds each), and the cal step 62.1 uV mean with sigma
+0.98 uV at tt and 58.8 uV at least over all seeds. `make mc` exited 1 in
+that run: seed 3 at ss_hot returned to state 0 2.77 uV from its operating
+point, over the deck's own 2 uV bar, and its row in the table above is
+kept from the readings that the post script printed before it failed. That
+seed stands in `signoff/pending`; every other seed read 0.07 to 1.98 uV.
 
 ## 3. Layout
 
@@ -123,7 +141,7 @@ the kit draws to the first-cut 4 um unit, at the same resistance.
 ![crudac_core layout](doc/core_layout.png)
 
 The picture is drawn from the built GDS by `doc/plot_layout.py`
-(`make layout-png`). The core measures 30951 um2 by signoff's area figure (run CI-4).
+(`make layout-png`). The core measures 30951 um2 by signoff's area figure (run CI-5).
 
 ## 4. Use
 
