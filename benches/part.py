@@ -103,10 +103,16 @@ def state_of(row, source):
     return index
 
 
-def split_run(rows, source):
-    """Operating point, the state readings in order, and the return to state 0."""
+def operating_point(rows, source):
+    """The first row, which must be the operating point at state 0."""
     if rows[0]["time"] != 0.0 or state_of(rows[0], source) != 0:
         raise PartError(f"{source}: the first row is not the operating point at state 0")
+    return rows[0]
+
+
+def split_run(rows, source):
+    """Operating point, the state readings in order, and the return to state 0."""
+    first = operating_point(rows, source)
     if len(rows) != len(STATES) + 2:
         raise PartError(f"{source}: {len(rows)} rows, the deck writes {len(STATES) + 2}")
     readings = []
@@ -119,7 +125,7 @@ def split_run(rows, source):
         readings.append(row)
     if state_of(rows[-1], source) != 0:
         raise PartError(f"{source}: the last row is not back at state 0")
-    return rows[0], readings, rows[-1]
+    return first, readings, rows[-1]
 
 
 def voltage_shift(first, again, names):
@@ -290,21 +296,19 @@ def run(folder):
     folder = Path(folder)
     runs = {name: split_run(read_rows(folder / FILES[name]), FILES[name])
             for name in ("corner", "trim")}
-    repeat_rows = read_rows(folder / FILES["repeat"])
-    if repeat_rows[0]["time"] != 0.0 or state_of(repeat_rows[0], FILES["repeat"]) != 0:
-        raise PartError(f"{FILES['repeat']}: the first row is not the operating point at state 0")
+    repeated = operating_point(read_rows(folder / FILES["repeat"]), FILES["repeat"])
 
     report = {"lsb": "end-point", "conditions": {}}
     printed = {}
     for name, suffix in (("corner", ""), ("trim", "_trim_cond")):
-        operating_point, rows, back = runs[name]
+        point, rows, back = runs[name]
         part = parameters(rows, FILES[name])
         numbers, volts, inl, dnl = figures(part)
         entry = {key: _plain(value) for key, value in part.items()}
         entry.update({"figures": numbers, "vout_v": _plain(volts),
                       "inl_lsb": _plain(inl), "dnl_lsb": _plain(dnl),
-                      "operating_point": operating_point, "readings": rows, "return": back,
-                      "settle_shift_v": voltage_shift(operating_point, back, VOLTAGES)})
+                      "operating_point": point, "readings": rows, "return": back,
+                      "settle_shift_v": voltage_shift(point, back, VOLTAGES)})
         report["conditions"][name] = entry
         for key in ("inl_untrim_lsb", "dnl_untrim_lsb", "zigzag_lsb"):
             printed[key + suffix] = numbers[key]
@@ -313,11 +317,11 @@ def run(folder):
     if abs(trim["temp_c"] - TRIM_TEMP_C) > 1e-6 or abs(trim["vdd_v"] - TRIM_VDD_V) > 5e-3:
         raise PartError(f"trim condition ran at {trim['temp_c']:.2f} C and {trim['vdd_v']:.4f} V")
     first = runs["corner"][0]
-    if abs(repeat_rows[0]["temp"] - first["temp"]) > 1e-6:
-        raise PartError(f"repeated point ran at {repeat_rows[0]['temp']:.2f} C, "
+    if abs(repeated["temp"] - first["temp"]) > 1e-6:
+        raise PartError(f"repeated point ran at {repeated['temp']:.2f} C, "
                         f"the corner at {first['temp']:.2f} C")
-    taps = voltage_shift(first, repeat_rows[0], ("even", "odd"))
-    nodes = voltage_shift(first, repeat_rows[0], VOLTAGES)
+    taps = voltage_shift(first, repeated, ("even", "odd"))
+    nodes = voltage_shift(first, repeated, VOLTAGES)
     report["repeat_tap_shift_v"] = taps
     report["repeat_node_shift_v"] = nodes
     (folder / "part.json").write_text(json.dumps(report, indent=1) + "\n")
