@@ -415,9 +415,12 @@ save v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
 * The operating point at time 0 starts from zero with gmin stepping, and
 * noopiter skips the direct attempt that fails there. linearize puts the
 * rows on the 20 us grid, the ends of the dwells, where the source's corners
-* are time points. reltol is tightened for microvolt readings. reset clears
-* options, so they are set again after each one.
-option reltol=1e-5 noopiter
+* are time points. reltol is tightened for microvolt readings. Gear, since
+* the trapezoidal rule rings: after a 0.25 V step its stiff modes flip sign
+* on every 1 us step, still 3 uV at the end of a dwell. KLU solves the
+* same matrix in half the time of Sparse 1.3. reset clears options, so
+* they are set again after each one.
+option reltol=1e-5 noopiter method=gear klu
 
 *------------------------------------------------------------------------------
 * corner's own temperature and supply
@@ -443,7 +446,7 @@ destroy all
 *------------------------------------------------------------------------------
 alterparam vdd = 1.8
 reset
-option temp=27 reltol=1e-5 noopiter
+option temp=27 reltol=1e-5 noopiter method=gear klu
 tran 20u 520u 0 1u
 linearize
 wrdata part_trim.txt v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)
@@ -465,7 +468,7 @@ destroy all
 * temperature change.
 alterparam vdd = $&corner_supply
 reset
-option temp=$&corner_temp reltol=1e-5 noopiter
+option temp=$&corner_temp reltol=1e-5 noopiter method=gear klu
 tran 20u 20u 0 1u
 linearize
 wrdata part_repeat.txt v(state) v(temp_probe) v(vdd) v(vrefh) v(vrefl)

@@ -64,6 +64,12 @@ save v(vout)
 * gmin stepping (about 20 s of crudac_analog at tt), and DC levels miss a
 * fault of the release order at a slowly rising supply.
 
+* Gear, since the trapezoidal rule rings on the bus release: at ff_hot it
+* read the slow peak 11 mV above runs at reltol 1e-4 and 1e-5, and Gear at
+* the default tolerances lands within 1 mV of them. KLU halves the time of
+* Sparse 1.3.
+option method=gear klu
+
 * logic first
 alter @efirst[gain] = 1
 tran 0.1u 16u 0 0.25u

@@ -164,13 +164,19 @@ crudac failures
 
 4.12 Return to state 0 off by 2 uV at ss, 105 C
    With 20 us dwells one of the five ss_hot seeds of run MC-2 returned to
-   state 0 2.77 uV from its operating point, on the fine nodes next to
-   buffer O after the 0.26 V step back from tap 17, and failed its post
-   script; the other 34 seeds read 0.07 to 1.98 uV. It is not settling:
-   40 us dwells with a 2 us step ceiling left seeds 1 and 3 of ss_hot at
-   2.06 and 3.16 uV, vntol 1e-7 left them at 2.01 and 2.82 uV (scratch
-   runs), and reltol 1e-6 did not finish in signoff's 30 minutes. The deck keeps 20 us dwells and the
-   2 uV bar, and the seed stands in the pending list as a miss.
+   state 0 2.77 uV from its operating point and failed its post script; the
+   other 34 seeds read 0.07 to 1.98 uV. Longer dwells, a 2 us step ceiling
+   and vntol 1e-7 did not move it. Every node of seed 3, saved over a 200 us
+   return in a scratch run, showed why: the buffer outputs and fine nodes
+   flipped sign on every 1 us time step, 2 uV at buffer E's output and 4 uV
+   at fine node 28, decaying over 100 us. That is the trapezoidal rule
+   ringing on stiff modes after the 0.25 V step; state 17, read after the
+   step down from tap 31, was 1.0 uV off in the same way. Under Gear the
+   same run returns to within 0.01 uV 9 us into the dwell, and the other
+   readings move by at most 0.13 uV. The part deck now integrates with Gear
+   and solves with KLU; seeds 1 to 3 of ss_hot return within 6e-5 uV
+   (a sim of part at ss_hot, three samples, on the work tree of this
+   change).
 
 4.13 Slow ramp from zero supply at 105 C
    The first slow power-up ramps spent most of their time in the first 2 us,
@@ -179,6 +185,17 @@ crudac failures
    50000 iterations for one ramp at ff_hot against 2100 at tt. The slow ramp
    now takes its first 0.3 V in 1 us; the same ramp then took 2100
    iterations at ff_hot and read 0.235 V against 0.233 V.
+
+4.14 Trapezoidal ringing in the power-up peaks
+   The power-up deck integrated with the trapezoidal rule at the default
+   tolerances. At ff_hot it read the slow ramp's peak, logic rising with the
+   supply, as 0.242 V, while scratch runs of the same case at reltol 1e-4
+   (trapezoidal 0.2312 V, Gear 0.2317 V) and at reltol 1e-5 with a 0.2 us
+   step ceiling (0.2307 V) agree near 0.231 V: the rule rings on the fast
+   bus release and adds its ringing to the peak. The earlier power-up
+   figures (runs C-2 and X-3 to X-5) read up to 11 mV high. The deck now
+   integrates with Gear at the default tolerances (0.2310 V in the same
+   case) and solves with KLU, which halves its time.
 
 5. Power-up hold
 ================
