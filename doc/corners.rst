@@ -17,13 +17,17 @@ sign-off run inside ``.ci/run`` named there, with the drawn core extracted.
 
 ``make corners`` runs every deck bench of signoff/crudac.toml at every locked
 corner, the rows' own benches and the part deck, and prints the table below.
-It is from run C-2: ``make corners CORES=6`` on a clean clone of commit
-ca4d5d6, 2026-12-20, which finished in 38.7 minutes (140 CPU-minutes) and
-exited 0. buffer_offset gives the sigma over its row's 20 seeds; every other
-bench is one nominal run. Its figures equal those of the sign-off run CI-5
-on the same commit wherever both have them. powerup took 2.9 (tt), 3.7
-(ss_cold), 4.1 (ss_hot) and 3.7 (ff_hot) minutes, 14.4 minutes in all, with
-four simulations on the eight cores.
+It is from run C-3: ``make corners CORES=3`` on a clean clone of commit
+8e4d488, 2026-12-20, beside ``make mc`` on five cores, which finished in
+56.5 minutes (119 CPU-minutes) and exited 0. buffer_offset gives the sigma
+over its row's 20 seeds; every other bench is one nominal run. Each
+simulation runs on one thread, so its time from deck to log is its CPU
+time: powerup took 1.86 (tt), 2.19 (ss_cold), 2.14 (ss_hot) and 1.64
+(ff_hot) minutes, 7.8 minutes in all, and part 7.8 to 8.7 minutes a corner.
+Every bench but part and powerup gives the figures of run C-2 on commit
+ca4d5d6, before both decks moved to Gear integration (crudac failures 4.12
+and 4.14); there powerup read 0.2170 (tt), 0.2200, 0.2300 and 0.2419 V
+(ff_hot) and took 14.4 minutes.
 
 .. code-block:: text
 
@@ -35,22 +39,22 @@ four simulations on the eight cores.
    outamp_loop     dc_gain_db                          97.873            84.469            100.99             81.48
    outamp_loop     gain_margin_db                      18.706            15.653            17.296            18.983
    outamp_loop     phase_margin_deg                    80.804            89.944            82.847            71.403
-   part            dnl_untrim_lsb                  0.00040324        0.00032716        0.00034496        0.00061248
-   part            dnl_untrim_lsb_trim_cond        0.00040324        0.00035002        0.00035002        0.00046846
-   part            inl_untrim_lsb                   0.0086568         0.0075447          0.008505          0.021367
-   part            inl_untrim_lsb_trim_cond         0.0086568         0.0071489         0.0071489          0.011177
+   part            dnl_untrim_lsb                   0.0003942        0.00033147        0.00035813        0.00061491
+   part            dnl_untrim_lsb_trim_cond         0.0003942        0.00035561        0.00035561        0.00046626
+   part            inl_untrim_lsb                   0.0086778         0.0073753          0.008485          0.021314
+   part            inl_untrim_lsb_trim_cond         0.0086778         0.0071359         0.0071359          0.011231
    part            repeat_shift_uv                          0                 0                 0                 0
-   part            settle_shift_uv                    0.46773           0.75067           0.63471           0.14911
-   part            zigzag_lsb                      -0.0089659        -0.0066033        -0.0088231         -0.013229
-   part            zigzag_lsb_trim_cond            -0.0089659        -0.0072421        -0.0072421         -0.011393
-   powerup         final_late                         0.19972           0.20035           0.19957           0.19894
-   powerup         peak_v                             0.21695              0.22           0.22995           0.24188
-   powerup         ramp_first                         0.21452              0.22            0.2247           0.21892
-   powerup         ramp_follow                        0.21601           0.21635            0.2266           0.21439
-   powerup         ramp_late                          0.21328           0.20693           0.20553           0.21145
-   powerup         slow_first                         0.20943            0.2061           0.22995           0.23472
-   powerup         slow_follow                        0.21695           0.20546           0.22951           0.24188
-   powerup         slow_late                           0.2107           0.20665           0.20679           0.20304
+   part            settle_shift_uv                   3.07e-05          1.87e-05          3.46e-05          3.17e-05
+   part            zigzag_lsb                       -0.008761        -0.0066183        -0.0088543         -0.013187
+   part            zigzag_lsb_trim_cond             -0.008761        -0.0072359        -0.0072359         -0.011359
+   powerup         final_late                         0.19971           0.20035           0.19957           0.19894
+   powerup         peak_v                             0.21511           0.21923           0.22526           0.23101
+   powerup         ramp_first                         0.21441           0.21923           0.21751           0.20998
+   powerup         ramp_follow                        0.21511           0.21922           0.21721           0.20932
+   powerup         ramp_late                          0.21019            0.2067           0.20674           0.20251
+   powerup         slow_first                         0.20755           0.20674           0.22121            0.2248
+   powerup         slow_follow                        0.21369           0.20757           0.22526           0.23101
+   powerup         slow_late                          0.21005           0.20674           0.20663           0.20268
    step            cal_step_uv                         62.334            61.116            62.463            63.093
    step            lsb_uv                              499.99            500.07            500.02            499.98
    step            max_error_lsb                     0.051537          0.035643          0.073852           0.10188
@@ -190,10 +194,30 @@ committed now. Its figures take the place of powerup's figures above.
    powerup         slow_follow                        0.21861            0.2305            0.2492           0.20762           0.22882           0.21198
    powerup         slow_late                          0.21534           0.22165           0.21018            0.2149           0.20888           0.20716
 
+The power-up deck then moved from the trapezoidal rule to Gear, which
+read the slow peak at ff_hot 11 mV lower and within 1 mV of runs at tighter
+tolerances (commit 8e4d488, crudac failures 4.14). powerup was run at every
+crossing once more as run X-6, the ``signoff sim`` command of ``make
+crossed`` for powerup on the work tree of 8e4d488, whose deck and cells are
+the committed ones; it was not a clean clone. Its figures take the place of
+powerup's figures above.
+
+.. code-block:: text
+
+   bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
+   powerup         final_late                         0.20042           0.19941           0.19934           0.20029           0.19958           0.19975
+   powerup         peak_v                             0.23393           0.23076           0.22765           0.22042           0.22567           0.20969
+   powerup         ramp_first                         0.23393           0.21697           0.21073           0.22042           0.21704           0.20969
+   powerup         ramp_follow                        0.23393           0.21598           0.21071           0.21988           0.21708           0.20962
+   powerup         ramp_late                          0.21804           0.20366           0.20394            0.2094           0.21077            0.2009
+   powerup         slow_first                         0.21838           0.22509            0.2245           0.21091           0.22153           0.20776
+   powerup         slow_follow                        0.21807           0.23076           0.22765           0.20947           0.22567           0.20777
+   powerup         slow_late                          0.21804           0.20364           0.20401           0.20916           0.21082           0.20071
+
 3. What failed
 ==============
 
-powerup failed twice at the crossings, both times on the slow supply ramp,
+powerup failed twice at the crossings on the trapezoidal deck, both times on the slow supply ramp,
 where the hold lets go at the detector's trip: near 0.98 V of supply at
 x_sf_hot and 0.94 V at x_ff_hot_lv_low.
 
@@ -203,14 +227,17 @@ x_sf_hot and 0.94 V at x_ff_hot_lv_low.
 * x_ff_hot_lv_low, run X-4: 0.2518 V against 0.25 V, with the logic
   following the supply. The DAC runs about 25 mV high just above so low a
   trip, and the release step overshoots on top (crudac failures 5.10).
-  On the committed bench (X-5) it reads 0.2305 V, and x_ff_hot_lv_high
-  0.2492 V.
+  On the later trapezoidal bench (X-5) it read 0.2305 V and
+  x_ff_hot_lv_high 0.2492 V; on the Gear bench (X-6) 0.2308 V and 0.2277 V.
 
-Every crossing meets the power-up row on the committed bench, but the fast
-and hot crossings keep 1 to 20 mV of margin, and their peaks move by about
-20 mV with the shape of the slow ramp, so the margin is not robust. The
-mend is a supply detector whose trip spreads less than 0.94 to 1.55 V over
-the corners. No crossing was added as a row.
+On the Gear deck (X-6) every crossing meets the power-up row with 16 mV of
+margin at least: 0.2339 V at x_ss_cold_low, where the trapezoidal runs read
+the same, and 0.2308 V at x_ff_hot_lv_low. Part of the spread between X-4
+and X-5 at the fast and hot crossings was the trapezoidal rule's ringing
+(crudac failures 4.14). The trip still spreads from 0.94 to 1.55 V over the
+corners, and the DAC still runs about 20 mV high just above a low trip; a
+detector with less spread would widen the margin. No crossing was added as
+a row.
 
 Every other figure at the crossings meets the limit of the row it feeds.
 The thinnest are the buffer offset difference, 1.94 mV sigma at

@@ -233,7 +233,9 @@ the run that covers it.
        part at tt, the slow power-up limit as a DC sweep. Since every DC
        point restarts gmin stepping in the kit's hsa mode (about 20 s, failure
        4.11), the part deck steps its 25 states in one transient and the slow
-       power-up limit is a 0.5 ms supply ramp instead.
+       power-up limit is a 0.5 ms supply ramp instead. Both decks integrate
+       with Gear and solve with KLU (failures 4.12 and 4.14); powerup took
+       7.8 CPU-minutes over the locked corners in run C-3.
      - Runs now: the CI time and each bench's CPU time in the resolving
        note. Later: the model bench.
    * - 27

@@ -276,7 +276,9 @@ crudac failures
    (run X-5): every crossing meets 0.25 V on the committed bench, but the
    peaks move by 20 mV between ramp shapes, so the margin is not robust.
    The mend is a detector whose trip spreads less than 0.94 to 1.55 V over
-   the corners.
+   the corners. Part of that movement was the trapezoidal rule's ringing
+   (4.14): on the Gear deck the two crossings read 0.2308 V and 0.2277 V,
+   and every crossing keeps 16 mV of margin at least (run X-6).
 
 6. Layout
 =========

@@ -54,7 +54,11 @@ Every row of the locked limits and the project's own power-up row is listed
 below with its worst figure and corner, the figures at the other corners,
 and its status. The figures come from run CI-5, the `signoff run` of both
 configurations inside `.ci/run` on a clean clone of commit ca4d5d6
-(2026-12-20), and are taken from its `spec/values.csv` files. The drawn core
+(2026-12-20), and are taken from its `spec/values.csv` files, except the
+power-up row. That deck has since moved to Gear integration (crudac failures
+4.14), and its row comes from run C-3, `make corners` on a clean clone of
+commit 8e4d488 (2026-12-20), which gave the same figures as CI-5 for every
+other bench of the table. The drawn core
 (coarse string, tap switches and both tap buffers) is extracted from its
 layout in every row; the other blocks are simulated from their schematics
 with estimated wire loads, which signoff reports as a schematic netlist.
@@ -74,7 +78,7 @@ and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 | tapbuf_phase_margin | at least 45 deg | 72.69 deg, ff_hot | tt 86.45, ss_cold 95.44, ss_hot 87.72 | met |
 | outamp_phase_margin | at least 45 deg | 71.40 deg, ff_hot | tt 80.80, ss_cold 89.94, ss_hot 82.85 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2419 V, ff_hot | tt 0.2170, ss_cold 0.2200, ss_hot 0.2300 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2310 V, ff_hot | tt 0.2151, ss_cold 0.2192, ss_hot 0.2253 | met |
 | inl_trimmed_yield | at least 0.9 | not measured | | pending, model and trim not built |
 | inl_trimmed | at most 1.5 LSB | not measured | | pending, model and trim not built |
 | inl_trimmed_stretch | at most 0.5 LSB | not measured | | stretch, model and trim not built |
@@ -88,9 +92,8 @@ and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
 | flow_hold_slack | at least 0 ns | not measured | | pending, flow not built |
 | flow_period | at most 20 ns | not measured | | pending, flow not built |
 
-`make corners` on the same commit (run C-2, in `doc/corners.rst`) gave the
-same figures for every bench that both runs hold, and the part deck's
-nominal figures at each corner.
+`make corners` (runs C-2 and C-3, in `doc/corners.rst`) also gives the
+part deck's nominal figures at each corner.
 
 core_buffer_offset_sigma is judged at tt alone, because the locked row sets
 no corners and signoff runs mismatch samples at the typical corner; the same
@@ -101,13 +104,12 @@ fails the core's LVS. The core itself passes Magic's and KLayout's DRC with
 no error and matches its schematic in LVS (SIGNOFF PASS core).
 
 The untrimmed linearity of one part comes from the part deck through
-`make mc`. The figures below are from run MC-2, `make mc SEEDS=20` on a
-clean clone of commit cc056f8 (2026-12-20), with the drawn core extracted:
-seeds 1 to 20 at tt and 1 to 5 at each other locked corner. The part deck
-and every block that it reads in DC are the same in the commits since; the
-output amplifier's hold device changed afterwards, and it is off in every
-state of the deck. The table gives the untrimmed end-point INL and DNL over
-all 1024 codes, as magnitudes, at each corner's own supply and temperature.
+`make mc`. The figures below are from run MC-3, `make mc SEEDS=20 CORES=5`
+on a clean clone of commit 8e4d488 (2026-12-20), with the drawn core
+extracted: seeds 1 to 20 at tt and 1 to 5 at each other locked corner. It
+took 86 minutes (407 CPU-minutes) beside `make corners` on three cores, and
+exited 0. The table gives the untrimmed end-point INL and DNL over all 1024
+codes, as magnitudes, at each corner's own supply and temperature.
 
 | corner | seeds | INL, LSB (mean, sigma, largest) | DNL, LSB (mean, sigma, largest) |
 |---|---|---|---|
@@ -117,14 +119,14 @@ all 1024 codes, as magnitudes, at each corner's own supply and temperature.
 | ff_hot | 5 | 3.67, 1.31, 4.91 | 0.121, 0.041, 0.162 |
 
 The INL is the zigzag of the two buffers' offsets about the taps
-(`doc/mc_inl.png`, the 20 tt seeds). In the same run the buffer offset
-difference had sigma 1.83 mV at tt (20 seeds) and 1.67 to 1.90 mV at the
-other corners (5 seeds each), and the cal step 62.1 uV mean with sigma
-0.98 uV at tt and 58.8 uV at least over all seeds. `make mc` exited 1 in
-that run: seed 3 at ss_hot returned to state 0 2.77 uV from its operating
-point, over the deck's own 2 uV bar, and its row in the table above is
-kept from the readings that the post script printed before it failed. That
-seed stands in `signoff/pending`; every other seed read 0.07 to 1.98 uV.
+(`doc/mc_inl.png`, the 20 tt seeds of MC-3). In the same run the buffer
+offset difference had sigma 1.83 mV at tt (20 seeds) and 1.67 to 1.90 mV at
+the other corners (5 seeds each), and the cal step 62.1 uV mean with sigma
+0.98 uV at tt and 58.8 uV at least over all seeds. Every seed returned to
+state 0 within 5e-5 uV of its operating point, against the deck's own 2 uV
+bar, and repeated its first operating point with no tap moved. The earlier
+run MC-2, on the trapezoidal deck, gave the same table to the digits shown
+but failed seed 3 at ss_hot on that bar (crudac failures 4.12).
 
 ## 3. Layout
 
