@@ -193,7 +193,8 @@ crudac failures
    (trapezoidal 0.2312 V, Gear 0.2317 V) and at reltol 1e-5 with a 0.2 us
    step ceiling (0.2307 V) agree near 0.231 V: the rule rings on the fast
    bus release and adds its ringing to the peak. The earlier power-up
-   figures (runs C-2 and X-3 to X-5) read up to 11 mV high. The deck now
+   figures read up to 11 mV high at the locked corners (run C-2 against
+   C-3) and 21 mV high at x_ff_hot_lv_high (run X-5 against X-6). The deck now
    integrates with Gear at the default tolerances (0.2310 V in the same
    case) and solves with KLU, which halves its time.
 
