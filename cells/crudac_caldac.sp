@@ -4,52 +4,30 @@
 * ------------------------------------------------------------------------------
 .subckt crudac_caldac cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 ical ihalf sum out vdd vss
 
-* unit source and binary groups
-.subckt crudac_caldac_group1 drain gate source
-xupper  middle  gate  source  source  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair, 40 um long for 0.7 % sigma
-xlower  drain   gate  middle  source  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matches xupper
-.ends crudac_caldac_group1
-.subckt crudac_caldac_group2 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group1
-xsecond  drain  gate  source  crudac_caldac_group1
-.ends crudac_caldac_group2
-.subckt crudac_caldac_group4 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group2
-xsecond  drain  gate  source  crudac_caldac_group2
-.ends crudac_caldac_group4
-.subckt crudac_caldac_group8 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group4
-xsecond  drain  gate  source  crudac_caldac_group4
-.ends crudac_caldac_group8
-.subckt crudac_caldac_group16 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group8
-xsecond  drain  gate  source  crudac_caldac_group8
-.ends crudac_caldac_group16
-.subckt crudac_caldac_group32 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group16
-xsecond  drain  gate  source  crudac_caldac_group16
-.ends crudac_caldac_group32
-.subckt crudac_caldac_group64 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group32
-xsecond  drain  gate  source  crudac_caldac_group32
-.ends crudac_caldac_group64
-.subckt crudac_caldac_group128 drain gate source
-xfirst   drain  gate  source  crudac_caldac_group64
-xsecond  drain  gate  source  crudac_caldac_group64
-.ends crudac_caldac_group128
-
-* reference diode
-xdiode  ical  ical  vdd  crudac_caldac_group128
-
-* current cells
-xcell0  cell0  ical  vdd  crudac_caldac_group1
-xcell1  cell1  ical  vdd  crudac_caldac_group2
-xcell2  cell2  ical  vdd  crudac_caldac_group4
-xcell3  cell3  ical  vdd  crudac_caldac_group8
-xcell4  cell4  ical  vdd  crudac_caldac_group16
-xcell5  cell5  ical  vdd  crudac_caldac_group32
-xcell6  cell6  ical  vdd  crudac_caldac_group64
-xcell7  cell7  ical  vdd  crudac_caldac_group128
+* binary cells
+* Every cell is 2^b copies of one unit pair (W 1 um, L 20 um each device), set
+* by m. The copies share one draw, so mult, which the kit's mismatch term
+* divides by, is set to the same count: the draw then has the spread of the
+* mean of 2^b independent units, and the unit's own width keeps its
+* narrow-width threshold, which a wider or fingered device would not.
+xdiodeu   diode_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=128  m=128  $ 128 units, the half-scale reference
+xdiodel   ical       ical  diode_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=128  m=128  $ matches xdiodeu
+xcell0u   cell0_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1    m=1    $ series pair, 40 um long for 0.7 % sigma
+xcell0l   cell0      ical  cell0_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1    m=1    $ matches xcell0u
+xcell1u   cell1_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=2    m=2    $ 2 units
+xcell1l   cell1      ical  cell1_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=2    m=2    $ matches xcell1u
+xcell2u   cell2_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=4    m=4    $ 4 units
+xcell2l   cell2      ical  cell2_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=4    m=4    $ matches xcell2u
+xcell3u   cell3_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=8    m=8    $ 8 units
+xcell3l   cell3      ical  cell3_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=8    m=8    $ matches xcell3u
+xcell4u   cell4_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=16   m=16   $ 16 units
+xcell4l   cell4      ical  cell4_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=16   m=16   $ matches xcell4u
+xcell5u   cell5_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=32   m=32   $ 32 units
+xcell5l   cell5      ical  cell5_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=32   m=32   $ matches xcell5u
+xcell6u   cell6_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=64   m=64   $ 64 units
+xcell6l   cell6      ical  cell6_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=64   m=64   $ matches xcell6u
+xcell7u   cell7_mid  ical  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=128  m=128  $ 128 units
+xcell7l   cell7      ical  cell7_mid  vdd  sky130_fd_pr__pfet_01v8  w=1  l=20  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=128  m=128  $ matches xcell7u
 
 * steering switches
 xsum0  sum  cal0_buf  cell0  vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low density, low V_SG
