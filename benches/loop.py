@@ -19,6 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from trim import wrdata  # noqa: E402
+
 ANCHOR_DB = 40.0
 
 
@@ -27,26 +30,11 @@ ANCHOR_DB = 40.0
 # ------------------------------------------------------------------------------
 def read_loop(path):
     """Frequency and complex loop gain of one wrdata file."""
-    lines = Path(path).read_text().splitlines()
-    if lines and lines[0].split() and lines[0].split()[0] == "frequency":
-        lines = lines[1:]
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}: line {number} is not numeric: {line!r}")
-        if len(values) != 3:
-            raise ValueError(f"{path}: line {number} has {len(values)} columns, not 3")
-        rows.append(values)
-    if len(rows) < 10:
+    names, data = wrdata.read(path, names=("frequency", "real", "imaginary"))
+    if names[0] != "frequency":
+        raise ValueError(f"{path}: first column is {names[0]!r}, not frequency")
+    if len(data) < 10:
         raise ValueError(f"{path}: fewer than ten frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: value not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: frequency does not rise")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]

@@ -19,39 +19,21 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from trim import wrdata  # noqa: E402
+
 
 # ------------------------------------------------------------------------------
 # Input
 # ------------------------------------------------------------------------------
 def read_waveform(path):
     """Time and voltage columns of an ngspice wrdata file."""
-    lines = Path(path).read_text().splitlines()
-    if lines and not _numeric(lines[0]):
-        lines = lines[1:]
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 or not _numeric(line):
-            raise ValueError(f"{path}: line {number} is not 'time value': {line!r}")
-        rows.append((float(fields[0]), float(fields[1])))
-    if len(rows) < 2:
+    _, data = wrdata.read(path, names=("time", "value"))
+    if len(data) < 2:
         raise ValueError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: value not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path}: time goes backwards")
     return data[:, 0], data[:, 1]
-
-
-def _numeric(line):
-    try:
-        [float(field) for field in line.split()]
-    except ValueError:
-        return False
-    return bool(line.split())
 
 
 def read_plan(path):
