@@ -35,16 +35,17 @@ def ideal_part(**changes):
 
 
 def states():
-    points = [(segment, 1 if segment == 31 else 0, 128) for segment in part.SEGMENTS]
-    return points + [(16, 0, 0)] + [(16, 0, 1 << bit) for bit in range(7)]
+    points = [(32 * segment, 128) for segment in range(0, 31, 2)] + [(1023, 128)]
+    return points + [(512, 0)] + [(512, 1 << bit) for bit in range(7)]
 
 
 def test_state_table_matches_the_deck():
     assert part.STATES == states()
 
 
-def reading(spec, segment, node, cal):
+def reading(spec, code, cal):
     taps = spec["taps"]
+    segment, node = part.code_node(code)
     even_tap = segment if segment % 2 == 0 else segment + 1
     odd_tap = segment + 1 if segment % 2 == 0 else segment
     e = taps[even_tap] + spec["offset_e"]
@@ -67,7 +68,7 @@ def short_rows(spec):
     for index, point in enumerate(states()):
         row = {part.COLUMNS[name]: value for name, value in reading(spec, *point).items()}
         row["state"] = index
-        row["segment"], row["node"], row["cal"] = point
+        row["code"], row["cal"] = point
         rows.append(row)
     return rows
 
@@ -75,32 +76,44 @@ def short_rows(spec):
 DWELL = 20e-6
 
 
-def wrdata_text(rows, back_shift=0.0):
-    """The deck's rows: the operating point at time 0, the end of each state's
-    dwell, and the return to state 0, whose odd tap is moved by back_shift."""
+def wrdata_text(rows, back_shift=0.0, dwell_shift=0.0):
+    """The deck's rows: the operating point at time 0, each dwell read halfway
+    and at its end, and the return to state 0, whose odd tap is moved by
+    back_shift. The halfway reading of the last state is moved by dwell_shift."""
     names = ["time", "v(state)"] + list(rows[0])
     back = dict(rows[0])
     back["v(xdac.odd)"] += back_shift
     timed = [(0.0, 0, rows[0])]
-    timed += [((number + 1) * DWELL, number, row) for number, row in enumerate(rows)]
-    if len(rows) > 1:
-        timed.append(((len(rows) + 1) * DWELL, 0, back))
+    for number, row in enumerate(rows):
+        early = dict(row)
+        if number == len(rows) - 1:
+            early["v(vout)"] += dwell_shift
+        timed += [((number + 0.5) * DWELL, number, early), ((number + 1) * DWELL, number, row)]
+    timed += [((len(rows) + 0.5) * DWELL, 0, back), ((len(rows) + 1) * DWELL, 0, back)]
     lines = [" ".join(names)]
     for time, state, row in timed:
         lines.append(" ".join(f"{value:.12e}" for value in [time, state] + list(row.values())))
     return "\n".join(lines) + "\n"
 
 
-def write_part(folder, corner, trim=None, repeat_shift=0.0, back_shift=0.0):
+def write_part(folder, corner, trim=None, repeat_shift=0.0, back_shift=0.0, dwell_shift=0.0):
     trim = trim or ideal_part()
     corner_rows = [reading(corner, *point) for point in states()]
     repeat = dict(corner_rows[0])
     repeat["v(xdac.odd)"] += repeat_shift
-    (folder / "part_corner.txt").write_text(wrdata_text(corner_rows, back_shift))
+    (folder / "part_corner.txt").write_text(wrdata_text(corner_rows, back_shift, dwell_shift))
     (folder / "part_trim.txt").write_text(wrdata_text([reading(trim, *point)
                                                         for point in states()]))
-    (folder / "part_repeat.txt").write_text(wrdata_text([repeat]))
+    # the repeat is the operating point and one reading after it
+    lines = wrdata_text([repeat]).splitlines()
+    (folder / "part_repeat.txt").write_text("\n".join(lines[:3]) + "\n")
     return folder
+
+
+@pytest.fixture(autouse=True)
+def no_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +225,49 @@ def test_repeat_within_a_microvolt_passes(tmp_path):
 def test_return_that_did_not_settle_fails(tmp_path, capsys):
     write_part(tmp_path, ideal_part(), back_shift=3e-6)
     assert part.main(["part.py", str(tmp_path)]) == 1
-    assert "lies 3.000 uV from the operating point" in capsys.readouterr().err
+    assert "moved by 3.000 uV" in capsys.readouterr().err
+
+
+def test_dwell_that_did_not_settle_fails(tmp_path, capsys):
+    write_part(tmp_path, ideal_part(), dwell_shift=-2.5e-6)
+    assert part.main(["part.py", str(tmp_path)]) == 1
+    assert "moved by 2.500 uV within its dwell" in capsys.readouterr().err
+
+
+def test_dwell_within_two_microvolts_passes(tmp_path, capsys):
+    write_part(tmp_path, ideal_part(), dwell_shift=1.5e-6)
+    assert part.main(["part.py", str(tmp_path)]) == 0
+
+
+def test_corner_run_at_the_wrong_temperature_fails(tmp_path, capsys, monkeypatch):
+    write_part(tmp_path, ideal_part(temp=105.0))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert part.main(["part.py", str(tmp_path)]) == 1
+    assert "part_corner.txt ran at 105.00 C" in capsys.readouterr().err
+
+
+def test_corner_run_at_the_wrong_supply_fails(tmp_path, capsys, monkeypatch):
+    write_part(tmp_path, ideal_part(vdd=1.8))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    assert part.main(["part.py", str(tmp_path)]) == 1
+    assert "not 27.00 C and 1.7000 V" in capsys.readouterr().err
+
+
+def test_corner_run_at_its_conditions_passes(tmp_path, monkeypatch):
+    write_part(tmp_path, ideal_part(temp=-40.0, vdd=1.698))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    assert part.main(["part.py", str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("corner_o, trim_o", [(0.3e-3, -0.2e-3), (-0.2e-3, 0.3e-3)])
+def test_offset_drift_is_signed(tmp_path, capsys, corner_o, trim_o):
+    # buffer E is 1 mV high in both runs, so only buffer O's change is drift
+    printed = part.run(write_part(tmp_path, ideal_part(offset_e=1e-3, offset_o=corner_o),
+                                  trim=ideal_part(offset_e=1e-3, offset_o=trim_o)))
+    assert printed["offset_drift_mv"] == pytest.approx(-(corner_o - trim_o) * 1e3, abs=1e-9)
 
 
 def test_return_within_two_microvolts_passes(tmp_path, capsys):
@@ -224,7 +279,7 @@ def test_return_within_two_microvolts_passes(tmp_path, capsys):
 def test_trim_condition_not_at_27_c_fails(tmp_path, capsys):
     write_part(tmp_path, ideal_part(temp=105.0), trim=ideal_part(temp=105.0))
     assert part.main(["part.py", str(tmp_path)]) == 1
-    assert "trim condition ran at 105.00 C" in capsys.readouterr().err
+    assert "part_trim.txt ran at 105.00 C and 1.8000 V, not 27.00 C" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -235,11 +290,11 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("e-01", "e-0x", 1), "mixes names and numbers"),
-    (lambda text: text.replace("v(xdac.odd)", "v(xdac.odd2)", 1), "lacks v(xdac.odd)"),
-    (lambda text: text.rsplit(" ", 1)[0] + "\n", "fields, the header"),
+    (lambda text: text.replace("e-01", "e-0x", 1), "not a number"),
+    (lambda text: text.replace("v(xdac.odd)", "v(xdac.odd2)", 1), "no column v(xdac.odd)"),
+    (lambda text: text.rsplit(" ", 1)[0] + "\n", "has 43 fields, 44 expected"),
     (lambda text: text.replace("2.000000000000e-01", "nan", 1), "not finite"),
-    (lambda text: "\n".join(text.splitlines()[:5]) + "\n", "4 rows, the deck writes 27"),
+    (lambda text: "\n".join(text.splitlines()[:5]) + "\n", "4 rows, the deck writes 53"),
     (lambda text: text.replace("\n2.000000000000e-05 0.000000000000e+00",
                                "\n2.000000000000e-05 5.000000000000e-01", 1), "lies between states"),
     (lambda text: text.replace("\n4.000000000000e-05 1.000000000000e+00",
