@@ -50,6 +50,8 @@ cwib4   ib_vtoi  0  20f
 .control
 set num_threads=1
 save v(out)
+* Gear, as the part and power-up decks, and KLU for speed
+option method=gear klu
 tran 10n 80u uic
 
 * settled windows, 30 to 40 us and 70 to 80 us

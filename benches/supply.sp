@@ -90,6 +90,8 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save i(vvdd) v(vout)
+* Gear, as the part and power-up decks, and KLU for speed
+option method=gear klu
 tran 20n 65u 0 50n uic
 meas tran idd0 avg i(vvdd) from=15u to=20u
 meas tran idd1 avg i(vvdd) from=30u to=35u

@@ -11,6 +11,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout)
+* Gear, as the part and power-up decks, and KLU for speed
+option method=gear klu
 tran 10n 159u 0 20n uic
 wrdata vout.txt v(vout)
 .endc
