@@ -12,9 +12,10 @@ TYP_RUN := build/signoff/crudac.sim.typ/spec/typ/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/gds/crudac_core.gds
 
-.PHONY: all cosim sequences typ gds core layout-png corners mc crossed test pytest signoff clean
+.PHONY: all cosim sequences typ gds core layout-png corners mc crossed model trim logic flow \
+	datasheet test pytest signoff clean
 
-all: cosim gds
+all: cosim gds model
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -120,6 +121,44 @@ mc: gds
 	if [ -n "$$failed" ]; then echo "mc: failed$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
+# Model, trim, logic and flow
+# ------------------------------------------------------------------------------
+MODEL_OSDI := build/model/crudac_model.osdi
+SEED       ?= 7
+TRIM_RUN   := build/trim/spec/model/tt_sample_$(SEED)
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/crudac_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# signoff draws seeds 1 to N, so the part of seed SEED comes with those below it
+trim: gds $(MODEL_OSDI)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples $(SEED) -j $(CORES) --out build/trim
+	$(PYTHON) doc/plot_trim.py $(TRIM_RUN)/model.json build/trim_seed$(SEED).png
+
+logic:
+	bash benches/logic.sh build/logic
+
+flow:
+	bash flow/run.sh build/flow_run
+
+# ------------------------------------------------------------------------------
+# Datasheet from a named run
+# ------------------------------------------------------------------------------
+# RUN names the run in the datasheet. Without a run folder of its own the
+# datasheet waits for a whole sign-off of both configurations.
+RUN     ?= local
+RUN_DIR ?= build/signoff/crudac
+
+datasheet: $(RUN_DIR)/spec/values.csv
+	$(PYTHON) doc/datasheet.py --run $(RUN) --from $(RUN_DIR) --out doc
+
+build/signoff/crudac/spec/values.csv:
+	$(MAKE) signoff
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: pytest signoff
@@ -127,12 +166,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM) $(SEQUENCES) gds
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
-	done
+# Every configuration runs at once, each to its own log, printed when all end.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: $(COSIM) $(SEQUENCES) gds $(MODEL_OSDI)
+	@for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@failed=""; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		echo "== signoff run $$config"; cat $$log; \
+		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed for$$failed"; exit 1; fi
 
 clean:
 	rm -rf build spec

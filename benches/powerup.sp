@@ -55,7 +55,9 @@ cload vout 0 {cload}
 
 .control
 set num_threads=1
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vdd)
 
 * The slow limit is a supply ramp 500 times slower than the fast edge and
 * 50 times slower than the hold's own release ramp, which passes every
@@ -75,6 +77,7 @@ alter @efirst[gain] = 1
 tran 0.1u 16u 0 0.25u
 meas tran ramp_first max v(vout)
 set ramp_first = "$&ramp_first"
+wrdata powerup_first.txt v(vdd) v(vout)
 alter @efast[gain] = 0
 alter @eslow[gain] = 1
 tran 1u 0.52m 0 5u
@@ -100,6 +103,7 @@ tran 0.1u 66u 0 0.5u
 meas tran ramp_late max v(vout)
 meas tran final_late avg v(vout) from=60u to=65u
 set ramp_late = "$&ramp_late"
+wrdata powerup_late.txt v(vdd) v(vout)
 alter @elate[gain] = 0
 alter @elates[gain] = 1
 alter @efast[gain] = 0

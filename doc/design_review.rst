@@ -14,10 +14,12 @@ The plan of crudac was reviewed before any design work, with only the
 requirements and the plan as input. The whole circuit on first-cut
 transistors was then read as netlists and waveforms at the locked corners
 and at six crossed corners, and the plan for corners, the drawn core, the
-model and the trim was read once more (findings 16 to 27). Each finding below was worked as a
+model and the trim was read once more (findings 16 to 27). The drawn core
+and the sweeps were then read as netlists, layout and waveforms, with a
+profile of the part deck's cost (findings 28 to 34). Each finding below was worked as a
 concrete case, the plan was fixed, and the fix is held by a bench, a test or
-a row. The last column says whether that cover runs in CI now or belongs to a
-part that is not built yet (those parts stand in ``signoff/pending``).
+a row. The last column says what runs that cover in CI now. Findings 29
+and 33 have their fix planned and not built, and their rows say so.
 
 2. Findings
 ===========
@@ -74,20 +76,21 @@ the run that covers it.
      - serious
      - Reset loads the decode of code 0 (taps 0 and 1, node 0, cal 128).
      - Runs now: ``typ`` samples VOUT after reset, before the first update
-       (``reset_error_lsb``, part of ``max_error_lsb``). Later: the logic
-       bench's reset test.
+       (``reset_error_lsb``, part of ``max_error_lsb``), and the logic
+       bench's reset test (``logic.reset_unknowns``).
    * - 6
      - The trim took code 1023 as tap 32, leaving a perfect part at -0.94 LSB.
      - serious
      - Tap 32 is rebuilt from codes 992 and 1023 and the mirrored fine pattern.
-     - Later: trim test on an ideal part and ``model.inl_within_0p75``.
+     - Runs now: ``tests/test_trim.py`` (an ideal part trims to 0.000 LSB and
+       rebuilds tap 32 within 1 uV) and ``model.inl_within_0p75``.
    * - 7
      - About 290 flip-flops at 50 MHz draw some 375 uA that the analog supply
        bench never sees.
      - serious
      - The row is the analog supply with the logic clock stopped, and the
        flow's power is printed beside it.
-     - Runs now: ``supply.idd_ua``. Later: ``flow.power_uw``.
+     - Runs now: ``supply.idd_ua`` and ``flow.power_uw``.
    * - 8
      - A weak-inversion pair slews only about 0.5 V/us at 1.5 MHz, half the
        first budget.
@@ -101,8 +104,9 @@ the run that covers it.
      - minor
      - Update with code_load moves the new code, a knot written on an update
        edge acts at the next update, and read-back is 0 above 32.
-     - Runs now: ``typ`` and ``step`` write address 40 and convert after it.
-       Later: ``logic.failures`` and ``logic.reset_unknowns``.
+     - Runs now: ``typ`` and ``step`` write address 40 and convert after it;
+       ``logic.failures`` reads back all 64 addresses and checks same-edge
+       load, update and knot writes; ``logic.reset_unknowns``.
    * - 10
      - The function benches' own error budget was 0.8 LSB at a 75 uV step.
      - minor
@@ -114,7 +118,8 @@ the run that covers it.
      - dnl_growth_lsb can be negative, which a lone maximum refuses.
      - minor
      - The model bench lists it in as_printed.
-     - Later: a model test with a known negative answer.
+     - Runs now: ``tests/test_model.py`` (a known growth of -0.15 LSB) and
+       the model bench.
    * - 12
      - Buffer O never reaches 0.712 V, and with both ends equal the fine
        string carries no current.
@@ -125,12 +130,14 @@ the run that covers it.
      - The DNL bound assumed knots differ by less than 32.
      - minor
      - The budget is restated and the cal step centred at 62.5 uV.
-     - Later: ``model.dnl_growth_lsb`` and the planted MSB fault.
+     - Runs now: ``model.dnl_growth_lsb`` (row ``dnl_kept``) and
+       ``fault_cal_msb``, which fails ``dnl_kept_msb``.
    * - 14
      - The resistor unit sigma left out the head-mismatch term.
      - minor
      - Coarse units are 4 um wide.
-     - Later: untrimmed INL from the mismatch sweep.
+     - Runs now: ``model.inl_untrim_lsb`` over 20 seeds at tt and 5 at each
+       other corner; ``make mc``.
    * - 15
      - The CI tally left out fault reruns and the core's own configuration.
      - minor
@@ -201,8 +208,8 @@ the run that covers it.
      - serious
      - The part deck is crudac_analog itself, one netlist and one draw; a
        row of the project's own compares trimmed INL.
-     - Runs now: ``benches/part.sp`` through ``make mc``. Later: the model
-       bench's ``agree_lsb`` and ``agree_trim_lsb``.
+     - Runs now: the model bench's ``agree_lsb`` (row
+       ``model_agreement``) and ``agree_trim_lsb``.
    * - 23
      - Listing the drawn core in place of its children removed the cells
        that buffer_offset and the loop measurements stood on.
@@ -237,7 +244,7 @@ the run that covers it.
        with Gear and solve with KLU (failures 4.12 and 4.14); powerup took
        7.8 CPU-minutes over the locked corners in run C-3.
      - Runs now: the CI time and each bench's CPU time in the resolving
-       note. Later: the model bench.
+       note, the model bench among them (finding 28).
    * - 27
      - Minor points on the DNL margin, the trim's reaction to a bad cal step,
        the MSB cell during power-up, core_offset's own blocks and the draw
@@ -246,5 +253,76 @@ the run that covers it.
      - The power-up hold sinks the MSB cell; core_offset includes its own
        blocks; the part deck repeats its first point after the temperature
        change.
-     - Runs now: ``powerup``, ``core_offset``, ``part``. Later: the trim
-       tests.
+     - Runs now: ``powerup``, ``core_offset``, ``part``, and the trim test
+       of a 45 uV step, which is reported while the trim carries on.
+   * - 28
+     - The model bench would cost about 300 CPU-minutes: 8.8 CPU-minutes a
+       part at tt for 35 parts, since every operating point of the 8,611
+       equations restarts gmin stepping and the part deck ran two 520 us
+       transients and a repeated point.
+     - serious
+     - The cal-DAC is simulated as one unit pair a bit, multiplied by m with
+       the kit's mult (failure 3.5); one transient serves tt; the repeated
+       point runs only where the temperature changes; the 16 odd-tap states
+       run only on the 5 samples that agree_lsb reads; the part deck's step
+       control is loosened (failure 4.15); step, typ, supply and cal_step
+       move to Gear and KLU; .ci/run stamps its serial steps and runs both
+       configurations at once.
+     - Runs now: each bench's CPU-minutes and the CI time in the resolving
+       note.
+   * - 29
+     - The tap buffers' offset difference has 3 % of margin (1.939 mV at
+       ss_cold against 2 mV), and its one-sided 95 % bound is about 2.6 mV.
+     - serious
+     - Fix planned, not built: find each device group's share, enlarge what
+       dominates until sigma is at most 1.4 mV at every corner, and redraw
+       the core. It comes after every row of the specification is measured,
+       because it redraws the core; the trim removes the static difference,
+       so the binding headline rows do not wait for it.
+     - Runs now: ``buffer_offset_sigma`` and ``core_buffer_offset_sigma``
+       (met, with the margin above).
+   * - 30
+     - The part deck was written out longhand: 41 sources with 50-point
+       tables and the node list four times in 484 lines.
+     - minor
+     - ``benches/part_deck.py`` holds the state table and the node list once
+       and writes ``benches/part.sp`` and the model bench's decks.
+     - Runs now: the part bench at tt reads within 0.001 uV of the
+       hand-written deck on the same cells, and the model bench's decks at
+       reltol 1e-4 within 0.012 uV of reltol 1e-5 (failure 4.15).
+   * - 31
+     - part.py, measure.py and loop.py each carried a wrdata reader.
+     - minor
+     - One reader, ``trim/wrdata.py``, with its tests.
+     - Runs now: ``tests/test_wrdata.py`` and the post scripts' tests.
+   * - 32
+     - agree_trim_lsb needs the held knots, so it cannot run inside the part
+       deck's transient; a second run in another parse order is another
+       draw, and its end points came from cal-128 readings.
+     - serious
+     - A second transistor run on the row's 5 samples, written by the same
+       generator with the same netlist, starts at code 0 with cal 128 and
+       fails when that point reads more than 1 uV from the first run; codes
+       0 and 1023 are read at their trimmed cal codes.
+     - Runs now: ``model.agree_trim_lsb`` (row ``agree_trim_lsb``) and its
+       draw check.
+   * - 33
+     - Held INL at the corners is set by the drift of the offset difference
+       (up to 0.27 mV on twelve parts, 0.55 LSB of zigzag), so the 0.5 LSB
+       stretch row fails on about half of the corner parts.
+     - serious (stretch row)
+     - Fix planned, not built: with finding 29, bound the drift's sigma to
+       0.1 mV from 27 C to each corner. It comes after every row of the
+       specification is measured, because it redraws the core.
+     - Runs now: ``model.inl_trim_lsb`` against the stretch row, and the
+       drift figure ``offset_drift_mv`` of the part and model benches.
+   * - 34
+     - A dwell read once cannot show that it settled; a model built at the
+       wrong conditions passes agree_lsb; signoff takes no single sample.
+     - minor
+     - Each dwell is read halfway and at its end and a move over 2 uV fails;
+       each run's temperature and supply are checked against the corner's
+       or 27 C and 1.8 V; the MSB fault's row ``dnl_kept_msb`` reads two
+       parts at tt.
+     - Runs now: the part and model benches (``tests/test_part.py``) and
+       ``fault_cal_msb``.

@@ -94,6 +94,23 @@ crudac failures
    knee and runs about 2 % low. The step reads 61.2 uV, inside 50 to 75 uV,
    and is accepted.
 
+3.5 Fingered cal cells broke the binary ratio
+   The cal-DAC's 383 unit pairs were 4,725 of the whole circuit's 8,611
+   equations. Drawn as one pair a bit of W 2^b um with 2^b fingers, a
+   128-unit pair gave 0.90 uA where 128 unit pairs gave 1.34 uA at the same
+   gate voltage (W 128 um with one finger gave 0.39 uA), in a scratch
+   operating point at tt: the kit's threshold term takes the device's whole
+   width, so every bit would have had its own threshold. Each cell is now one
+   unit pair (W 1 um, L 20 um) multiplied by m, with the kit's mult set to
+   the same count so that the shared draw has the spread of the mean of 2^b
+   independent units. That pair gives the units' current to seven digits.
+   Over 20 seeds at tt the 128-unit pair's current spread was 0.133 %
+   against 0.100 % for 128 separate pairs, within the 16 % sampling error of
+   a 20-seed sigma. cal_step reads 62.3714 uV at tt as before, and over 20
+   seeds at tt (run CAL-1, a sim of cal_step on the work tree of this
+   change) its mean is 62.16 uV with sigma 0.94 uV, against 62.1 and 0.98 uV
+   in run MC-3; a cal_step run fell from 3.5 to 0.2 CPU-minutes.
+
 4. Benches
 ==========
 
@@ -197,6 +214,30 @@ crudac failures
    C-3) and 21 mV high at x_ff_hot_lv_high (run X-5 against X-6). The deck now
    integrates with Gear at the default tolerances (0.2310 V in the same
    case) and solves with KLU, which halves its time.
+
+4.15 Part deck time spent on step control
+   With the smaller cal-DAC the model bench's part deck at tt (41 states)
+   still took 231 s, of which 216 s was the transient: 7404 accepted and
+   2765 rejected time points, about 180 a state, nearly all around the state
+   changes. Only the settled end of each dwell is read, so the step control
+   was loosened. On the same deck and seed (scratch runs beside the model
+   bench), trtol 50 took 150 s, reltol 1e-4 took 127 s, and both together
+   took 58 s with 1823 accepted time points; every reading stayed within
+   0.012 uV of the reltol 1e-5 deck, and each dwell's two readings within
+   0.012 uV of each other. A 4 us step ceiling moved the halfway readings by
+   0.5 uV and was not taken. The part deck now runs at reltol 1e-4 and
+   trtol 50.
+
+4.16 Corner temperature lost with its plot
+   The first generated part deck defined corner_temp only after the corner's
+   transient, so the vector lived in that run's plot, ``destroy all``
+   removed it, and the repeated point stopped on "bad type given for option
+   temp". It is defined before the transient again, as the hand-written
+   deck did.
+
+4.17 Model sweep of one point
+   A DC sweep of one point, and a pwl table of one point, stop ngspice. The
+   model bench's sweep pads a single point to two.
 
 5. Power-up hold
 ================

@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# datasheet.py
+# Datasheet and its plots from one sign-off run
+# ------------------------------------------------------------------------------
+"""Writes doc/datasheet.rst and its plots from a named run.
+
+    python3 doc/datasheet.py --run NAME --from build/signoff/crudac --out doc
+
+The folder is what `signoff run signoff/crudac.toml` leaves; the core's run
+is read from its sibling folder core/. Every file the datasheet needs must be
+there, or the script exits 1 naming it.
+"""
+
+import argparse
+import csv
+import json
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from trim import wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+DPI = 80
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Run records
+# ------------------------------------------------------------------------------
+def need(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    return path
+
+
+def limits(*paths):
+    """Every row of the configurations, by name, with its limit and words."""
+    rows = {}
+    for path in paths:
+        data = tomllib.loads(need(path).read_text())
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def values(folder):
+    """Each row's values as (where, value, unit, netlist), from values.csv."""
+    found = {}
+    with open(need(Path(folder) / "spec" / "values.csv"), newline="") as handle:
+        for entry in csv.DictReader(handle):
+            found.setdefault(entry["row"], []).append(
+                (entry["where"], float(entry["value"]), entry["unit"], entry["netlist"]))
+    return found
+
+
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
+def typical(entries):
+    """The tt figure, or the median over tt samples."""
+    at_tt = [value for where, value, _, _ in entries if corner_of(where) == "tt"]
+    if not at_tt:
+        return None
+    return statistics.median(at_tt)
+
+
+def limit_text(row):
+    if row.get("stretch"):
+        prefix = "stretch, "
+    else:
+        prefix = ""
+    if "min" in row and "max" in row:
+        return f"{prefix}{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return f"{prefix}at most {row['max']:g}"
+    if "min" in row:
+        return f"{prefix}at least {row['min']:g}"
+    return f"{prefix}reported"
+
+
+def model_parts(folder, corner="tt"):
+    parts = []
+    for path in sorted(Path(folder, "spec", "model").glob(f"{corner}_sample_*/model.json"),
+                       key=lambda item: int(item.parent.name.rsplit("_", 1)[1])):
+        parts.append(json.loads(path.read_text()))
+    if not parts:
+        raise DatasheetError(f"{folder}: no model bench runs at {corner}")
+    return parts
+
+
+def printed_figure(log, name):
+    match = re.search(rf"^{name} = (\S+)$", need(log).read_text(), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{log}: no line '{name} = number'")
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def plot_linearity(parts, output):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
+    for part in parts:
+        codes = np.arange(len(part["inl_untrimmed_lsb"]))
+        axes[0][0].plot(codes, part["inl_untrimmed_lsb"], color="C0", alpha=0.35, lw=0.4)
+        axes[0][1].plot(codes, part["inl_trimmed_lsb"], color="C0", alpha=0.35, lw=0.4)
+        axes[1][0].plot(codes[:-1], part["dnl_untrimmed_lsb"], color="C0", alpha=0.35, lw=0.3)
+        axes[1][1].plot(codes[:-1], part["dnl_trimmed_lsb"], color="C0", alpha=0.35, lw=0.3)
+    for axis, title in zip(axes.flat, ("INL before trim", "INL after trim",
+                                       "DNL before trim", "DNL after trim")):
+        axis.set_title(title, fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("LSB")
+    axes[1][0].set_ylabel("LSB")
+    axes[1][0].set_xlabel("code")
+    axes[1][1].set_xlabel("code")
+    figure.suptitle(f"{len(parts)} mismatch seeds, tt, 27 C, 1.8 V (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_step(folder, output):
+    """Plots both full-scale steps at tt and returns the rising step's overshoot, V."""
+    table = wrdata.read(need(Path(folder) / "spec" / "step" / "tt" / "vout.txt"))
+    time, vout = table.data[:, 0], table.data[:, 1]
+    plan = json.loads(need(ROOT / "benches" / "step.json").read_text())
+    edges = [settle["edge_s"] for settle in plan["settles"]]
+    rising = plan["settles"][0]
+    window = (time > rising["edge_s"]) & (time < rising["end_s"])
+    settled = (time > rising["end_s"] - 1e-6) & (time < rising["end_s"])
+    if not window.any() or not settled.any():
+        raise DatasheetError("step waveform does not cover the rising step")
+    overshoot = float(vout[window].max() - vout[settled].mean())
+    figure, axes = plt.subplots(1, 2, figsize=(8, 2.8), sharey=True)
+    for axis, edge, settle in zip(axes, edges, plan["settles"]):
+        window = (time > edge - 0.5e-6) & (time < edge + 4e-6)
+        axis.plot((time[window] - edge) * 1e6, vout[window], lw=0.8)
+        axis.set_title(f"code {settle['from']} to {settle['to']}", fontsize=9)
+        axis.set_xlabel("time from update (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    figure.suptitle("full-scale step, tt, 20 pF (transistors, extracted core)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+    return overshoot
+
+
+def plot_powerup(folder, output):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        table = wrdata.read(need(Path(folder) / "spec" / "powerup" / corner / "powerup_first.txt"))
+        axis.plot(table.data[:, 0] * 1e6, table.column("v(vout)"), lw=0.8, label=f"VOUT {corner}")
+    table = wrdata.read(need(Path(folder) / "spec" / "powerup" / "tt" / "powerup_first.txt"))
+    axis.plot(table.data[:, 0] * 1e6, table.column("v(vdd)"), "k--", lw=0.6, label="VDD tt")
+    axis.axhline(0.25, color="r", lw=0.6, ls=":")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_ylim(-0.05, 1.95)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title("1 us supply ramp, logic up first (transistors)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def offset_samples(folder, corner="tt"):
+    logs = sorted(Path(folder, "spec", "buffer_offset").glob(f"{corner}_sample_*/run.log"))
+    if not logs:
+        raise DatasheetError(f"{folder}: no buffer_offset runs at {corner}")
+    return np.array([printed_figure(log, "diff_mv") for log in logs])
+
+
+def plot_offset(samples, output):
+    figure, axis = plt.subplots(figsize=(5, 2.8))
+    axis.hist(samples, bins=np.arange(-6, 6.5, 0.5), color="C0", edgecolor="white")
+    axis.set_xlabel("buffer offset difference (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"{len(samples)} seeds at tt, sigma {np.std(samples, ddof=1):.2f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_cal_step(entries, output):
+    figure, axis = plt.subplots(figsize=(5, 2.6))
+    by_corner = {corner_of(where): value for where, value, _, _ in entries}
+    names = [corner for corner in CORNERS if corner in by_corner]
+    axis.plot(names, [by_corner[name] for name in names], "o-")
+    axis.axhspan(50, 75, color="C2", alpha=0.1)
+    axis.set_ylim(45, 80)
+    axis.set_ylabel("cal step (uV)")
+    axis.grid(alpha=0.3)
+    axis.set_title("cal step over corners (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Text
+# ------------------------------------------------------------------------------
+def rst_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def electrical_rows(rows, found, run):
+    table = []
+    for name, row in rows.items():
+        entries = found.get(name)
+        if not entries:
+            table.append((name, limit_text(row), "", "", "", row.get("unit", ""),
+                          "not measured", run))
+            continue
+        figures = [value for _, value, _, _ in entries]
+        netlists = sorted({netlist for _, _, _, netlist in entries})
+        table.append((name, limit_text(row), number(min(figures)), number(typical(entries)),
+                      number(max(figures)), entries[0][2] or row.get("unit", ""),
+                      ", ".join(netlists), run))
+    return table
+
+
+def write(args):
+    folder = Path(args.source)
+    core = folder.parent / "core"
+    out = Path(args.out)
+    rows = limits(ROOT / "signoff" / "crudac.limits.toml", ROOT / "signoff" / "crudac.toml",
+                  ROOT / "signoff" / "core.limits.toml")
+    found = values(folder)
+    found.update(values(core))
+    parts = model_parts(folder)
+
+    plot_linearity(parts, out / "datasheet_linearity.png")
+    overshoot = plot_step(folder, out / "datasheet_step.png")
+    settling = max(value for _, value, _, _ in found["settling"])
+    plot_powerup(folder, out / "datasheet_powerup.png")
+    offsets = offset_samples(folder)
+    plot_offset(offsets, out / "datasheet_offset.png")
+    plot_cal_step(found["cal_step"], out / "datasheet_cal_step.png")
+
+    trimmed = [max(abs(value) for value in part["inl_trimmed_lsb"]) for part in parts]
+    untrimmed = [max(abs(value) for value in part["inl_untrimmed_lsb"]) for part in parts]
+    seeds = rst_table(("seed", "INL before trim (LSB)", "INL after trim (LSB)", "largest knot"),
+                      [(part["seed"], f"{before:.3f}", f"{after:.3f}",
+                        max(abs(knot) for knot in part["knots"]))
+                       for part, before, after in zip(parts, untrimmed, trimmed)])
+    electrical = rst_table(("row", "limit", "min", "typ", "max", "unit", "netlist", "run"),
+                           electrical_rows(rows, found, args.run))
+    text = TEMPLATE.format(run=args.run, electrical=electrical, seeds=seeds,
+                           seed_count=len(parts), settling=settling,
+                           overshoot=overshoot * 1e3,
+                           within=sum(value <= 0.75 for value in trimmed))
+    (out / "datasheet.rst").write_text(text)
+
+
+TEMPLATE = """\
+.. Generated by doc/datasheet.py (make datasheet RUN={run}); edit that script.
+
+==================================================================
+crudac: 10-bit trimmed setpoint DAC
+==================================================================
+
+1. Features
+===========
+
+* 10-bit voltage output from 0.2 to 0.712 V in 0.5 mV steps, driving 20 pF
+* end-point INL within 0.75 LSB after production trim
+* 33-knot piecewise-linear trim through an 8-bit cal-DAC of 1/8 LSB steps,
+  summed into the output amplifier, so DNL is kept
+* two-step resistor string with two tap buffers, monotonic by construction
+* output held at ground during power-up until a tap is selected
+* 1.7 to 1.9 V supply, -40 to 105 C, SKY130
+
+The technique follows "A 16-bit Resistor String DAC with Full-Calibration at
+Final Test", sections 2 and 4.
+
+2. Block diagram
+================
+
+The code C = 32k + f selects coarse segment k and fine position f. Even taps
+go to tap buffer E and odd taps to tap buffer O, so adjacent segments share
+one buffered tap and the buffers swap ends on odd segments.
+
+::
+
+ VREFH -+ coarse string          even taps -> tap buffer E -+
+        | 32 x res_high_po                                  +-> fine string -> 33-leaf tree -> output amp -> VOUT
+ VREFL -+ 33 TGs                 odd taps  -> tap buffer O -+                                    ^ sum node
+ VREFH, VREFL -> V-to-I -> cal-DAC, 8 binary cells and a 128-unit sink -------------------------+
+ code, knots -> crudac_logic -> tap selects, fine select, cal code
+
+3. Pins
+=======
+
+The analog block crudac_analog has the pins below. The logic crudac_logic
+drives the select and cal pins from the code and the knots.
+
+===========  =========  ==========================================================
+pin          direction  function
+===========  =========  ==========================================================
+vrefh        input      top reference, 0.712 V
+vrefl        input      bottom reference, 0.2 V
+ibias        input      bias current, 10 uA into the pin
+sel0..sel32  input      coarse tap selects, taps k and k+1 high
+fsel0..4     input      fine tree address
+ftop         input      fine node 32 (odd segment, f = 0)
+cal0..7      input      cal code, offset binary, 128 at zero correction
+vout         output     DAC output, up to 20 pF
+vdd, vss     supply     1.7 to 1.9 V analog supply, ground
+===========  =========  ==========================================================
+
+4. Operating conditions
+=======================
+
+The locked sign-off corners are listed below. Every row holds at each of them
+unless it names its corners.
+
+=======  =======  ======  ===========  ===================
+corner   process  VDD     temperature  resistors, MIM caps
+=======  =======  ======  ===========  ===================
+tt       tt       1.8 V   27 C         typical
+ss_cold  ss       1.7 V   -40 C        high
+ss_hot   ss       1.7 V   105 C        high
+ff_hot   ff       1.9 V   105 C        low
+=======  =======  ======  ===========  ===================
+
+5. Electrical characteristics
+=============================
+
+The table gives each row's least, typical and greatest figure over the
+corners and mismatch seeds of run {run}. Typical is the tt figure, or the
+median over the tt seeds. Model rows come from the Verilog-A model built
+from each part's own transistor readings, the others from transistor
+simulation with the core (coarse string, tap switches, tap buffers)
+extracted from its layout and the other blocks from their schematics, which
+signoff reports as a schematic netlist. Logic and flow rows are RTL and
+layout results.
+
+{electrical}
+
+6. Trim
+=======
+
+The knots are found once at final test, at 27 C and 1.8 V, from the outputs
+at codes 32k and 1023, the cal step and the 32 codes of segment 0. The full
+curve is synthesised by the segmented method (tap 32 rebuilt from codes 992
+and 1023), the knots are fitted by least squares, each segment's positive
+and negative peaks are equalised, and the knots are rounded to signed 8-bit
+values and held. The table gives the {seed_count} seeds at tt of run {run};
+{within} of them trim within 0.75 LSB.
+
+{seeds}
+
+.. image:: datasheet_linearity.png
+
+7. Typical performance
+======================
+
+The full-scale step settles within 0.5 mV in {settling:.2f} us at most over
+the corners. The rising step overshoots by {overshoot:.0f} mV at tt for about
+0.2 us. Output noise and PSRR are not characterised.
+
+.. image:: datasheet_step.png
+
+During a 1 us supply ramp the output is held at ground, and it is released
+to the reset output (VREFL) once the supply detector has tripped.
+
+.. image:: datasheet_powerup.png
+
+The tap buffers' offset difference sets the untrimmed zigzag, which the trim
+removes. Its spread over the tt seeds and the cal step over the corners are
+shown below.
+
+.. image:: datasheet_offset.png
+
+.. image:: datasheet_cal_step.png
+
+8. Layout
+=========
+
+The core (coarse string, tap switches and both tap buffers) is drawn in
+Magic Tcl with common-centroid input pairs, dummies at every array end and
+the two buffers mirrored about the string.
+
+.. image:: core_layout.png
+"""
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--from", dest="source", required=True)
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv[1:])
+    try:
+        write(args)
+    except (DatasheetError, wrdata.WrdataError, KeyError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

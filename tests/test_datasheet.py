@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py
+# Datasheet figures from run records
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+
+
+def entry(where, value):
+    return (where, value, "LSB", "schematic")
+
+
+def test_typical_is_the_tt_figure():
+    entries = [entry("ss_cold", 0.7), entry("tt", 0.2), entry("ff_hot", 0.1)]
+    assert datasheet.typical(entries) == 0.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_is_the_median_of_the_tt_samples(order):
+    entries = [entry("tt sample 1", 0.3), entry("tt sample 2", 0.1), entry("tt sample 3", 0.2),
+               entry("ss_cold sample 1", 0.9)][::order]
+    assert datasheet.typical(entries) == 0.2
+
+
+def test_rows_give_least_typical_greatest():
+    rows = {"inl_trimmed": {"max": 1.5, "unit": "LSB"}}
+    found = {"inl_trimmed": [entry("tt sample 1", 0.13), entry("ss_cold sample 5", 0.78),
+                             entry("tt sample 2", 0.09)]}
+    table = datasheet.electrical_rows(rows, found, "R-9")
+    assert table == [("inl_trimmed", "at most 1.5", "0.09", "0.11", "0.78", "LSB",
+                      "schematic", "R-9")]
+
+
+def test_unmeasured_row_says_so():
+    table = datasheet.electrical_rows({"flow_period": {"max": 20, "unit": "ns"}}, {}, "R-9")
+    assert table[0][6] == "not measured"
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert datasheet.main(["datasheet.py", "--run", "R-9", "--from", str(tmp_path / "crudac"),
+                           "--out", str(tmp_path)]) == 1
+    assert "values.csv: no such file" in capsys.readouterr().err

@@ -39,96 +39,126 @@ up, on a fast or a slow supply ramp, at every locked corner.
 | `cells/crudac_tapbuf.sp` | tap buffer, PMOS-input folded two-stage Miller follower |
 | `cells/crudac_fine.sp` | 32-unit fine string, binary tree and node-32 switch |
 | `cells/crudac_vtoi.sp` | V-to-I forcing the reference span across 64 resistor units |
-| `cells/crudac_caldac.sp` | 8-bit binary PMOS cal-DAC with half-scale sink |
+| `cells/crudac_caldac.sp` | 8-bit binary PMOS cal-DAC with half-scale sink, each cell one unit pair multiplied by m |
 | `cells/crudac_outamp.sp` | output amplifier with the one-unit feedback resistor |
 | `cells/crudac_bias.sp` | 10 uA input diode and 5 uA sinks for each amplifier |
 | `cells/crudac_hold.sp` | supply detector, idle detector and output hold at power-up |
 | `cells/crudac_analog.sp` | top level, wiring only |
 | `rtl/crudac_logic.sv` | decode, knot store, interpolation, double register |
 | `rtl/crudac_cosim.sv` | packed-port wrapper for d_cosim through Verilator |
+| `model/crudac_model.va` | Verilog-A model of crudac_analog from one part's readings |
 | `layout/core.tcl`, `layout/tapbuf.tcl` | Magic Tcl drawing of the core with the kit's device generators |
 
 ## 2. Results
 
-Every row of the locked limits and the project's own power-up row is listed
-below with its worst figure and corner, the figures at the other corners,
-and its status. The figures come from run CI-5, the `signoff run` of both
-configurations inside `.ci/run` on a clean clone of commit ca4d5d6
-(2026-12-20), and are taken from its `spec/values.csv` files, except the
-power-up row. That deck has since moved to Gear integration (crudac failures
-4.14), and its row comes from run C-3, `make corners` on a clean clone of
-commit 8e4d488 (2026-12-20), which gave the same figures as CI-5 for every
-other bench of the table. The drawn core
-(coarse string, tap switches and both tap buffers) is extracted from its
-layout in every row; the other blocks are simulated from their schematics
-with estimated wire loads, which signoff reports as a schematic netlist.
-Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C)
-and ff_hot (1.9 V, 105 C). The crossed corners are in `doc/corners.rst`.
+Every row of the locked limits and the project's own rows are listed below
+with their worst figure and corner, the figures at the other corners, and
+their status. The figures come from run R-1, `signoff run
+signoff/crudac.toml` and `signoff run signoff/core.toml` on the work tree of
+this change, and are taken from their `spec/values.csv` files; the flow rows
+come from run R-2. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
+ss_hot (1.7 V, 105 C) and ff_hot (1.9 V, 105 C). The drawn core (coarse
+string, tap switches and both tap buffers) is extracted from its layout in
+every transistor and model row; the other blocks are simulated from their
+schematics with estimated wire loads, which signoff reports as a schematic
+netlist. Model rows come from the Verilog-A model built from each part's own
+transistor readings (section 3). The crossed corners are in
+`doc/corners.rst`.
 
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | 0.05354 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05154, ss_cold 0.03564, ss_hot 0.07385 | met |
-| settling | at most 4 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met |
-| settling_stretch | at most 2 us | 0.7808 us, ss_hot | tt 0.7164, ss_cold 0.7349, ff_hot 0.6466 | met (stretch) |
-| cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
+| inl_trimmed_yield | at least 0.9 | 1.0 (20 of 20 seeds within 0.75 LSB), tt | (tt only) | met |
+| inl_trimmed | at most 1.5 LSB | 0.783 LSB, ss_cold seed 5 | tt 0.134, ss_hot 0.649, ff_hot 0.724 | met |
+| inl_trimmed_stretch | at most 0.5 LSB | 0.783 LSB, ss_cold seed 5 | tt 0.134, ss_hot 0.649, ff_hot 0.724; 6 of 20 parts over | missed (stretch) |
+| inl_untrimmed | reported | 5.584 LSB, ss_cold | tt 5.078, ss_hot 4.899, ff_hot 4.905 | reported |
+| dnl_kept | at most 0.15 LSB | 0.0177 LSB, ss_hot | tt -0.0003, ss_cold 0.0000, ff_hot 0.0147 | met |
+| model_agreement | at most 0.2 LSB | 0.105 LSB, ff_hot | tt 0.062, ss_cold 0.066, ss_hot 0.083 | met |
+| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0606 LSB, tt | (tt only) | met |
+| dnl_kept_msb (project row) | at most 0.15 LSB | -0.0003 LSB, tt | (tt only, seeds 1 and 2) | met |
 | buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.939 mV, ss_cold | tt 1.831, ss_hot 1.711, ff_hot 1.747 | met |
 | core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.831 mV, tt | (tt only) | met |
+| cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
+| settling | at most 4 us | 0.7803 us, ss_hot | tt 0.7116, ss_cold 0.7343, ff_hot 0.6359 | met |
+| settling_stretch | at most 2 us | 0.7803 us, ss_hot | tt 0.7116, ss_cold 0.7343, ff_hot 0.6359 | met (stretch) |
 | supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
+| function_typ | at most 1 LSB | 0.05354 LSB, tt | (tt only) | met |
+| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05126, ss_cold 0.03569, ss_hot 0.07399 | met |
 | tapbuf_phase_margin | at least 45 deg | 72.69 deg, ff_hot | tt 86.45, ss_cold 95.44, ss_hot 87.72 | met |
 | outamp_phase_margin | at least 45 deg | 71.40 deg, ff_hot | tt 80.80, ss_cold 89.94, ss_hot 82.85 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2310 V, ff_hot | tt 0.2151, ss_cold 0.2192, ss_hot 0.2253 | met |
-| inl_trimmed_yield | at least 0.9 | not measured | | pending, model and trim not built |
-| inl_trimmed | at most 1.5 LSB | not measured | | pending, model and trim not built |
-| inl_trimmed_stretch | at most 0.5 LSB | not measured | | stretch, model and trim not built |
-| inl_untrimmed | reported only | not measured | | stretch, model not built |
-| dnl_kept | at most 0.15 LSB | not measured | | pending, model and trim not built |
-| model_agreement | at most 0.2 LSB | not measured | | pending, model not built |
-| logic_failures | 0 | not measured | | pending, logic bench not built |
-| logic_reset_unknowns | 0 | not measured | | pending, reset test not built |
-| flow_violations | 0 | not measured | | pending, flow not built |
-| flow_setup_slack | at least 0 ns | not measured | | pending, flow not built |
-| flow_hold_slack | at least 0 ns | not measured | | pending, flow not built |
-| flow_period | at most 20 ns | not measured | | pending, flow not built |
+| powerup_peak (project row) | at most 0.25 V | 0.2299 V, ff_hot | tt 0.2146, ss_cold 0.2193, ss_hot 0.2253 | met |
+| logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
+| logic_reset_unknowns | 0 | 0 | (RTL) | met |
+| flow_violations | 0 | FLOW_VIOLATIONS | (stock flow) | FLOW_STATUS |
+| flow_setup_slack | at least 0 ns | FLOW_SETUP | (ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | FLOW_STATUS |
+| flow_hold_slack | at least 0 ns | FLOW_HOLD | (ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | FLOW_STATUS |
+| flow_period | at most 20 ns | 20 ns | (stock flow) | FLOW_STATUS |
 
-`make corners` (runs C-2 and C-3, in `doc/corners.rst`) also gives the
-part deck's nominal figures at each corner.
+Model rows with five samples read seeds 1 to 5 at each corner; the yield
+reads seeds 1 to 20 at tt. The stretch row inl_trimmed_stretch is missed on
+seeds 1 and 5 at each of ss_cold (0.730 and 0.783 LSB), ss_hot (0.581 and
+0.649 LSB) and ff_hot (0.706 and 0.724 LSB). Each miss follows the drift of
+the tap buffers' offset difference between 27 C, 1.8 V, where the knots are
+found, and the corner's conditions, which reaches 0.35 mV (0.7 LSB of
+zigzag that held knots cannot remove). The fix, a tap buffer whose offset
+difference and its drift are smaller, is planned with design-review
+findings 29 and 33 and redraws the core. A stretch row gates nothing, so it stands here and not in
+`signoff/pending`. The flow prints its power at 50 MHz beside supply_current:
+FLOW_POWER uW.
 
-core_buffer_offset_sigma is judged at tt alone, because the locked row sets
-no corners and signoff runs mismatch samples at the typical corner; the same
-offset difference on the same extracted core is judged at every locked
-corner by buffer_offset_sigma. Both planted faults are caught in the same
-run: R_vi drawn as 32 units fails cal_step, and tap 7 wired to the even bus
-fails the core's LVS. The core itself passes Magic's and KLayout's DRC with
-no error and matches its schematic in LVS (SIGNOFF PASS core).
+All four planted faults are caught in the same runs: R_vi drawn as 32 units
+fails cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
+dnl_kept_msb (a DNL growth of 7.7 LSB, with the trim reporting a 46 uV step
+and carrying on), the interpolation shifted by 4 fails logic_failures, and
+tap 7 wired to the even bus fails the core's LVS. The core passes Magic's
+and KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF
+PASS core).
 
-The untrimmed linearity of one part comes from the part deck through
-`make mc`. The figures below are from run MC-3, `make mc SEEDS=20 CORES=5`
-on a clean clone of commit 8e4d488 (2026-12-20), with the drawn core
-extracted: seeds 1 to 20 at tt and 1 to 5 at each other locked corner. It
-took 86 minutes (407 CPU-minutes) beside `make corners` on three cores, and
-exited 0. The table gives the untrimmed end-point INL and DNL over all 1024
-codes, as magnitudes, at each corner's own supply and temperature.
+The trimmed INL of the 20 seeds at tt in run R-1 is given below, in LSB at
+27 C and 1.8 V (model).
 
-| corner | seeds | INL, LSB (mean, sigma, largest) | DNL, LSB (mean, sigma, largest) |
-|---|---|---|---|
-| tt | 20 | 3.09, 2.02, 7.63 | 0.105, 0.063, 0.245 |
-| ss_cold | 5 | 4.03, 1.25, 5.58 | 0.135, 0.040, 0.190 |
-| ss_hot | 5 | 3.56, 1.22, 4.90 | 0.117, 0.038, 0.152 |
-| ff_hot | 5 | 3.67, 1.31, 4.91 | 0.121, 0.041, 0.162 |
+| seeds | trimmed INL |
+|---|---|
+| 1 to 5 | 0.128, 0.095, 0.113, 0.125, 0.134 |
+| 6 to 10 | 0.119, 0.122, 0.135, 0.121, 0.126 |
+| 11 to 15 | 0.120, 0.123, 0.125, 0.134, 0.152 |
+| 16 to 20 | 0.121, 0.118, 0.111, 0.131, 0.152 |
 
-The INL is the zigzag of the two buffers' offsets about the taps
-(`doc/mc_inl.png`, the 20 tt seeds of MC-3). In the same run the buffer
-offset difference had sigma 1.83 mV at tt (20 seeds) and 1.67 to 1.90 mV at
-the other corners (5 seeds each), and the cal step 62.1 uV mean with sigma
-0.98 uV at tt and 58.8 uV at least over all seeds. Every seed returned to
-state 0 within 5e-5 uV of its operating point, against the deck's own 2 uV
-bar, and repeated its first operating point with no tap moved. The earlier
-run MC-2, on the trapezoidal deck, gave the same table to the digits shown
-but failed seed 3 at ss_hot on that bar (crudac failures 4.12).
+The untrimmed linearity of one part also comes from the part deck through
+`make mc`. Run MC-3 (`make mc SEEDS=20 CORES=5` on a clean clone of commit
+8e4d488, before the cal-DAC moved to one unit pair a bit) gave an untrimmed
+end-point INL of 3.09 LSB mean and 7.63 LSB largest over 20 seeds at tt, and
+DNL of 0.245 LSB at most (`doc/mc_inl.png`). The datasheet,
+`doc/datasheet.rst`, carries every row with its least, typical and greatest
+figure and the plots.
 
-## 3. Layout
+## 3. Model and trim
+
+One part is one netlist and one mismatch draw: `benches/part_deck.py` writes
+a deck of crudac_analog with the extracted core that steps through its
+states in one transient, two readings a dwell, and reads the 33 taps, each
+buffer's output at each of its taps, the 33 fine nodes, the eight cal bit
+weights and half-scale, and the output amplifier's offset and gain. The
+model bench (`benches/model.py`, a signoff command) runs it at the corner's
+conditions and at 27 C, 1.8 V on the corner's process, writes the
+parameters into the Verilog-A model `model/crudac_model.va` (compiled with
+OpenVAF), trims the model at 27 C and 1.8 V as the final test would, takes
+the held knots through the RTL's own arithmetic (Icarus), and sweeps all
+1024 codes of the model at the corner's conditions. On seeds 1 to 5 it also
+reads the 16 odd taps on the transistors (agree_lsb), and at tt it applies
+the held knots to the same transistor netlist at f = 8 of every segment
+(agree_trim_lsb), after checking that code 0 reads within 1 uV of the first
+run, which shows that the draw is the same.
+
+The trim (`trim/`, numpy and scipy) reads the outputs at codes 32k and 1023,
+the cal step and the 32 codes of segment 0, synthesises the full curve by
+the segmented method of "A 16-bit Resistor String DAC with Full-Calibration
+at Final Test", section 4.2 (tap 32 rebuilt from codes 992 and 1023), fits
+the 33 knots by least squares and equalises each segment's peaks as in its
+section 4.3, and rounds them to signed 8-bit values. A cal step outside 50
+to 75 uV is reported and the trim carries on.
+
+## 4. Layout
 
 The core, crudac_core, is drawn by `layout/core.tcl` in Magic Tcl with the
 kit's own device generators. The coarse string is one row of 32 units with a
@@ -145,7 +175,7 @@ the kit draws to the first-cut 4 um unit, at the same resistance.
 The picture is drawn from the built GDS by `doc/plot_layout.py`
 (`make layout-png`). The core measures 30951 um2 by signoff's area figure (run CI-5).
 
-## 4. Use
+## 5. Use
 
 Every target builds what it needs and writes only below `build/`, except
 where a picture in `doc/` is named.
@@ -159,17 +189,24 @@ where a picture in `doc/` is named.
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` and prints one table (`build/crossed/table.txt`) |
 | `make mc SEEDS=20` | runs part, buffer_offset and cal_step over seeds 1 to 20 at tt and seeds 1 to 5 at each other locked corner, prints each seed's figures and their spread, and redraws `doc/mc_inl.png` |
 | `make layout-png` | redraws `doc/core_layout.png` from the GDS |
-| `make test` | Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/crudac_model.osdi` (part of `make all`; the model bench compiles its own copy in each run) |
+| `make trim SEED=7` | runs the model bench at tt over seeds 1 to SEED (signoff draws seeds from 1), then prints the knots of seed SEED with its INL and DNL before and after trim and leaves `build/trim_seed7.png` |
+| `make logic` | runs the logic's self-checking bench and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on crudac_logic and its sign-off timing |
+| `make datasheet RUN=NAME` | writes `doc/datasheet.rst` and its plots from the sign-off run in `build/signoff` (`RUN_DIR` names another), and runs the whole sign-off first where none is there |
+| `make test` | Python tests, then `signoff run` on both configurations in `signoff/` at once |
 
 `CORES=N` sets the parallel simulations of the sweeps (2 by default).
 `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which
 installs what it uses and then calls `make test`.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip
 machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator,
-Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only the last
+Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under
+`$PDK_ROOT`. Only the last
 line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
 in `signoff/pending`, which CI prints, and no release is cut while a binding
 row stands there. `signoff/crudac.toml` (kind models) judges the whole
@@ -178,17 +215,20 @@ circuit with the drawn core extracted and includes the locked
 judges the drawn core alone and includes the locked
 `signoff/core.limits.toml` unchanged.
 
-The Python packages are numpy, pytest and matplotlib, installed from PyPI by
-`.ci/run`. scipy joins them with the trim.
+The Python packages are numpy, scipy, pytest and matplotlib, installed from
+PyPI by `.ci/run`.
 
-## 6. Files
+## 7. Files
 
 | folder | content |
 |---|---|
 | `cells/` | SPICE subcircuits |
 | `layout/` | Magic Tcl drawing of the core |
 | `rtl/` | SystemVerilog logic and its co-simulation wrapper |
-| `benches/` | ngspice decks, the stimulus generator and the post scripts |
+| `model/` | Verilog-A model of crudac_analog |
+| `trim/` | final-test trim and the wrdata reader (Python package) |
+| `benches/` | ngspice decks, the part deck writer, the model bench, the logic benches and the post scripts |
+| `flow/` | OpenROAD flow settings, constraints and sign-off timing script of the logic |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests and planted faults (`tests/faults/`) |
-| `doc/` | design review, failure notes, corner table, plots and their scripts |
+| `doc/` | datasheet, design review, failure notes, corner table, plots and their scripts |
