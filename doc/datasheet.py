@@ -95,6 +95,17 @@ def limit_text(row):
     return f"{prefix}reported"
 
 
+def statuses(*folders):
+    """Each row's status as signoff wrote it in table.md, by the row's words."""
+    found = {}
+    for folder in folders:
+        for line in need(Path(folder) / "spec" / "table.md").read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) >= 8:
+                found[cells[0]] = cells[-1]
+    return found
+
+
 def model_parts(folder, corner="tt"):
     parts = []
     for path in sorted(Path(folder, "spec", "model").glob(f"{corner}_sample_*/model.json"),
@@ -231,19 +242,21 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def electrical_rows(rows, found, run):
+def electrical_rows(rows, found, run, status=None):
+    status = status or {}
     table = []
     for name, row in rows.items():
         entries = found.get(name)
+        state = status.get(row.get("about", ""), "")
         if not entries:
             table.append((name, limit_text(row), "", "", "", row.get("unit", ""),
-                          "not measured", run))
+                          "not measured", run, state))
             continue
         figures = [value for _, value, _, _ in entries]
         netlists = sorted({netlist for _, _, _, netlist in entries})
         table.append((name, limit_text(row), number(min(figures)), number(typical(entries)),
                       number(max(figures)), entries[0][2] or row.get("unit", ""),
-                      ", ".join(netlists), run))
+                      ", ".join(netlists), run, state))
     return table
 
 
@@ -271,8 +284,9 @@ def write(args):
                       [(part["seed"], f"{before:.3f}", f"{after:.3f}",
                         max(abs(knot) for knot in part["knots"]))
                        for part, before, after in zip(parts, untrimmed, trimmed)])
-    electrical = rst_table(("row", "limit", "min", "typ", "max", "unit", "netlist", "run"),
-                           electrical_rows(rows, found, args.run))
+    electrical = rst_table(("row", "limit", "min", "typ", "max", "unit", "netlist", "run",
+                            "status"),
+                           electrical_rows(rows, found, args.run, statuses(folder, core)))
     text = TEMPLATE.format(run=args.run, electrical=electrical, seeds=seeds,
                            seed_count=len(parts), settling=settling,
                            overshoot=overshoot * 1e3,
@@ -339,8 +353,8 @@ vdd, vss     supply     1.7 to 1.9 V analog supply, ground
 4. Operating conditions
 =======================
 
-The locked sign-off corners are listed below. Every row holds at each of them
-unless it names its corners.
+The locked sign-off corners are listed below. Every row is judged at each of
+them unless it names its corners.
 
 =======  =======  ======  ===========  ===================
 corner   process  VDD     temperature  resistors, MIM caps
@@ -361,7 +375,7 @@ from each part's own transistor readings, the others from transistor
 simulation with the core (coarse string, tap switches, tap buffers)
 extracted from its layout and the other blocks from their schematics, which
 signoff reports as a schematic netlist. Logic and flow rows are RTL and
-layout results.
+layout results. The status is signoff's own; a stretch row gates nothing.
 
 {electrical}
 

@@ -35,7 +35,7 @@ def test_rows_give_least_typical_greatest():
                              entry("tt sample 2", 0.09)]}
     table = datasheet.electrical_rows(rows, found, "R-9")
     assert table == [("inl_trimmed", "at most 1.5", "0.09", "0.11", "0.78", "LSB",
-                      "schematic", "R-9")]
+                      "schematic", "R-9", "")]
 
 
 def test_unmeasured_row_says_so():
