@@ -23,8 +23,8 @@ export FLOW_VARIANT  = base
 export SYNTH_ARGS      = -noabc
 export ADDER_MAP_FILE :=
 
-# These four cells drew the most detailed-route violations per instance in
-# the knot read muxes, so they are left out to shorten routing.
+# In a trial run these four cells drew the most detailed-route violations
+# per instance, in the knot read muxes, so they are left out.
 export DONT_USE_CELLS = sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__a221oi_1 \
                         sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__o21ai_0
 
@@ -44,12 +44,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # kit's maximum RC rules that the sign-off timing extracts with.
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN  = 0.1
-export TNS_END_PERCENT   = 100
+export TNS_END_PERCENT    = 100
 
 # Routing
-# Global routing has already stored every pin's access points in the
-# database, so the detailed router reuses them instead of running pin
-# access a second time (about 3 CPU-minutes).
-export OR_SEED             = 42
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
-                             -drc_report_iter_step 5 -no_pin_access
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+export OR_SEED       = 42

@@ -28,9 +28,12 @@ done
 
 # Flow
 # abc hangs where TMPDIR is long and the terminal is dumb, so TMPDIR is /tmp.
+# The flow's pictures start a Qt session, which wants a private runtime folder.
 orfs=$work/orfs
 rm -rf "$orfs"
+mkdir -p -m 700 "$work/runtime"
 export TMPDIR=/tmp
+export XDG_RUNTIME_DIR=$work/runtime
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$orfs" NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
     || { tail -n 40 "$work/flow.log" >&2; fail "the flow failed, see $work/flow.log"; }

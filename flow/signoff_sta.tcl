@@ -55,7 +55,10 @@ foreach line [split $unannotated "\n"] {
         continue
     }
     set net [get_nets -quiet -of_objects [get_pins $name]]
-    if {$net ne "" && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
+    if {$net eq "" || $net eq "NULL"} {
+        continue
+    }
+    if {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
         error "no parasitics on the loaded net of $name"
     }
 }
