@@ -34,8 +34,12 @@ rm -rf "$orfs"
 mkdir -p -m 700 "$work/runtime"
 export TMPDIR=/tmp
 export XDG_RUNTIME_DIR=$work/runtime
+# Up to four threads: the flow is the longest single job of the sign-off run,
+# and routing takes most of its time.
+threads=$(nproc)
+[ "$threads" -le 4 ] || threads=4
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$orfs" NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
+    WORK_HOME="$orfs" NUM_CORES="$threads" finish > "$work/flow.log" 2>&1 \
     || { tail -n 40 "$work/flow.log" >&2; fail "the flow failed, see $work/flow.log"; }
 
 results=$orfs/results/sky130hd/crudac_logic/base
@@ -62,7 +66,7 @@ rm -f "$work"/sta_*.txt
 for corner in slow fast typical; do
     STA_CORNER=$corner STA_ODB=$results/6_final.odb STA_SDC=$root/flow/constraint.sdc \
     STA_RESULT=$work/sta_$corner.txt STA_SPEF=$work/$corner.spef \
-        openroad -no_init -no_splash -threads 2 -exit flow/signoff_sta.tcl \
+        openroad -no_init -no_splash -threads "$threads" -exit flow/signoff_sta.tcl \
         > "$work/sta_$corner.log" 2>&1 \
         || { tail -n 20 "$work/sta_$corner.log" >&2; fail "timing at $corner failed"; }
 done
