@@ -35,8 +35,9 @@ mkdir -p -m 700 "$work/runtime"
 export TMPDIR=/tmp
 export XDG_RUNTIME_DIR=$work/runtime
 # Up to four threads: the flow is the longest single job of the sign-off run,
-# and routing takes most of its time.
-threads=$(nproc)
+# and routing takes most of its time. signoff sets OMP_NUM_THREADS to 1 for
+# its simulations, which nproc would obey, so the machine's count is taken.
+threads=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 [ "$threads" -le 4 ] || threads=4
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$orfs" NUM_CORES="$threads" finish > "$work/flow.log" 2>&1 \
