@@ -376,3 +376,37 @@ crudac failures
 6.11 Redraw in one session
    ``cellname list exists`` returns the cell name, not 1, so a second draw in
    one Magic session failed. The test is fixed.
+
+7. Logic flow
+=============
+
+7.1 Slack read without parasitics
+   The first sign-off timing script extracted parasitics with the kit's
+   rules but never read them into the timer, so its slack carried no wire
+   load and read about 0.9 ns optimistic. The script now writes and reads
+   back a SPEF file and fails when a loaded net has no parasitics.
+
+7.2 Setup missed with the kit's adder cells
+   With the flow's default adder mapping the interpolation path, from the
+   code port through the input register's bypass and the knot arithmetic
+   into the cal register, missed setup at ss_100C_1v60 by 6 ps, since the
+   kit's full-adder cells take about 1 ns a stage there. Without the adder
+   map (plain gates) the same path has 0.92 ns of slack.
+
+7.3 Detailed-route violations in the knot read muxes
+   The first routed runs ended with 802 to 1734 violations, most of them at
+   a22oi_1, a221oi_1, nand4_1 and o21ai_0 cells in the 33-way knot muxes.
+   Those cells are left out, placement is padded by one to two sites, and
+   global routing keeps part of met1 and met2 free for pin access; routing
+   then ends with no violation.
+
+7.4 Router reuse of pin access after antenna repair
+   Reusing global routing's pin access in the detailed router saves about
+   2 CPU-minutes a pass, but the router stops on an assertion when the
+   flow's antenna repair runs it a second time. The option is not used.
+
+7.5 Flow on one thread in CI
+   signoff sets OMP_NUM_THREADS to 1 for its simulations, and nproc obeys
+   it, so the flow's thread count from nproc was 1 in run CI-11 and its
+   detailed routing alone took over 12 minutes. The count now ignores that
+   variable, up to four threads.
