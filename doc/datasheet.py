@@ -127,7 +127,7 @@ def printed_figure(log, name):
 # Plots
 # ------------------------------------------------------------------------------
 def plot_linearity(parts, output):
-    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 4.6), sharex=True)
     for part in parts:
         codes = np.arange(len(part["inl_untrimmed_lsb"]))
         axes[0][0].plot(codes, part["inl_untrimmed_lsb"], color="C0", alpha=0.35, lw=0.4)
@@ -144,7 +144,8 @@ def plot_linearity(parts, output):
     axes[1][1].set_xlabel("code")
     figure.suptitle(f"{len(parts)} mismatch seeds, tt, 27 C, 1.8 V (model)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    # twenty overlaid records make a busy picture, so it is drawn coarser
+    figure.savefig(output, dpi=64)
     plt.close(figure)
 
 
@@ -369,7 +370,8 @@ ff_hot   ff       1.9 V   105 C        low
 =============================
 
 The table gives each row's least, typical and greatest figure over the
-corners and mismatch seeds of run {run}. Typical is the tt figure, or the
+corners and mismatch seeds of run {run}, which the README's results section
+describes. Typical is the tt figure, or the
 median over the tt seeds. Model rows come from the Verilog-A model built
 from each part's own transistor readings, the others from transistor
 simulation with the core (coarse string, tap switches, tap buffers)

@@ -53,13 +53,13 @@ up, on a fast or a slow supply ramp, at every locked corner.
 
 Every row of the locked limits and the project's own rows are listed below
 with their worst figure and corner, the figures at the other corners, and
-their status. The figures come from run CI-10, `.ci/run` on a clean clone of
-commit fc61596 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
-and are taken from its `spec/values.csv` files. The flow's settings changed
-after CI-10, so its rows come from run F-1, `bash flow/run.sh` on the work
-tree of the change that made them, and CI-10's flow figures are given beside
-them. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 105 C) and ff_hot (1.9 V, 105 C). The drawn core (coarse
+their status. The figures come from run CI-12, `.ci/run` on a clean clone of
+commit 52f9876 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
+and are taken from its `spec/values.csv` files. Run CI-10, on commit
+fc61596 before the flow's last settings, gave the same figures in every row
+but the flow's, which are given beside CI-12's. Corners are tt (1.8 V,
+27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and ff_hot (1.9 V,
+105 C). The drawn core (coarse
 string, tap switches and both tap buffers) is extracted from its layout in
 every transistor and model row; the other blocks are simulated from their
 schematics with estimated wire loads, which signoff reports as a schematic
@@ -91,10 +91,10 @@ transistor readings (section 3). The crossed corners are in
 | powerup_peak (project row) | at most 0.25 V | 0.2299 V, ff_hot | tt 0.2146, ss_cold 0.2193, ss_hot 0.2253 | met |
 | logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
 | logic_reset_unknowns | 0 | 0 | (RTL) | met |
-| flow_violations | 0 | 0 (F-1) | CI-10: 0 | met |
-| flow_setup_slack | at least 0 ns | 0.9248 ns, ss_100C_1v60 (F-1) | CI-10: 0.8805 ns | met |
-| flow_hold_slack | at least 0 ns | 0.2877 ns, ff_n40C_1v95 (F-1) | CI-10: 0.2837 ns | met |
-| flow_period | at most 20 ns | 20 ns (F-1) | CI-10: 20 ns | met |
+| flow_violations | 0 | 0 | CI-10: 0 | met |
+| flow_setup_slack | at least 0 ns | 0.9248 ns, ss_100C_1v60 | CI-10: 0.8805 ns | met |
+| flow_hold_slack | at least 0 ns | 0.2877 ns, ff_n40C_1v95 | CI-10: 0.2837 ns | met |
+| flow_period | at most 20 ns | 20 ns | CI-10: 20 ns | met |
 
 Model rows with five samples read seeds 1 to 5 at each corner; the yield
 reads seeds 1 to 20 at tt. The stretch row inl_trimmed_stretch is missed on
@@ -104,12 +104,14 @@ the tap buffers' offset difference between 27 C, 1.8 V, where the knots are
 found, and the corner's conditions, which reaches 0.35 mV (0.7 LSB of
 zigzag that held knots cannot remove). The fix, a tap buffer whose offset
 difference and its drift are smaller, is planned with design-review
-findings 29 and 33 and redraws the core. A stretch row gates nothing, so it stands here and not in
-`signoff/pending`. The flow prints the logic's power at 50 MHz beside
+findings 29 and 33 and redraws the core, and has not been attempted yet. A
+stretch row gates nothing, so the miss stands in `signoff/pending` under a
+key of the project's own. The flow prints the logic's power at 50 MHz beside
 supply_current, on the host's digital supply with the inputs toggling once
-in ten cycles: 3312 uW in F-1 (3253 uW in CI-10). Run F-1 took 8.1 minutes
-on 4 threads (19.5 CPU-minutes), and gave the same figures as two earlier
-runs of the same settings on 2 threads.
+in ten cycles: 3312 uW in CI-12 (3253 uW in CI-10). Run F-1, `bash
+flow/run.sh` on the work tree of commit e197caa, took 8.1 minutes on 4
+threads (19.5 CPU-minutes) and gave CI-12's figures, as did two earlier runs
+of the same settings on 2 threads.
 
 All four planted faults are caught in the same runs: R_vi drawn as 32 units
 fails cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
@@ -119,7 +121,7 @@ tap 7 wired to the even bus fails the core's LVS. The core passes Magic's
 and KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF
 PASS core).
 
-The trimmed INL of the 20 seeds at tt in run CI-10 is given below, in LSB at
+The trimmed INL of the 20 seeds at tt in run CI-12 is given below, in LSB at
 27 C and 1.8 V (model).
 
 | seeds | trimmed INL |
@@ -224,23 +226,26 @@ The Python packages are numpy, scipy, pytest and matplotlib, installed from
 PyPI by `.ci/run`.
 
 `.ci/run` prints a time stamp at each serial step and runs both
-configurations at once. Run CI-10 took 1876 s on 8 cores, with a flow trial
-of 2 threads running beside it for its first 20 minutes. The CPU-minutes of
-each bench in that run, taken from the time between each run's command or
-deck file and its log (one thread a run, the flow two), are listed below.
+configurations at once. Run CI-12 took 1657 s on 8 cores: the system and
+Python packages took 8 s, the build 20 s, and `make test` the rest (the
+Python tests 10 s, the core's configuration 2 minutes beside the whole
+circuit's, whose spec check took 1404 s and its faults 210 s). The
+CPU-minutes of each bench in that run, taken from the time between each
+run's command or deck file and its log (one thread a run, the flow up to
+four), are listed below.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| model (35 parts) | 35 | 80.5 |
-| flow | 1 | about 20 (13.3 minutes on 2 threads) |
-| buffer_offset | 80 | 12.3 |
-| core_offset (core configuration) | 20 | 7.8 |
-| step | 4 | 7.2 |
-| fault_cal_msb (model, 2 parts) | 2 | 7.0 |
-| powerup | 4 | 4.7 |
-| typ | 1 | 4.4 |
-| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 6.6 |
-| cal_step and rvi_32_units | 8 | 1.3 |
+| model (35 parts) | 35 | 83.4 |
+| flow | 1 | 9.2 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
+| buffer_offset | 80 | 11.7 |
+| step | 4 | 7.9 |
+| fault_cal_msb (model, 2 parts) | 2 | 6.8 |
+| core_offset (core configuration) | 20 | 6.3 |
+| powerup | 4 | 5.4 |
+| typ | 1 | 4.8 |
+| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 6.9 |
+| cal_step and rvi_32_units | 8 | 1.2 |
 | supply, logic and fault_shift4 | 3 | 0.7 |
 
 ## 7. Files
