@@ -92,7 +92,7 @@ def model_card(parameters):
     values["gain"] = parameters["amp_gain"]
     values["offset"] = parameters["amp_offset_v"]
     items = [f"{name}={value:.12g}" for name, value in values.items()]
-    return part_deck._wrapped(items, ".model part crudac_model ")
+    return part_deck.wrapped(items, ".model part crudac_model ")
 
 
 def _table(values):
@@ -131,7 +131,7 @@ def model_deck(parameters, points, osdi, output):
         lines.append(f"bcal{bit} cal{bit} 0 v=(floor(v(calcode)/{2 ** bit} + 1e-3) - "
                      f"2*floor(v(calcode)/{2 ** (bit + 1)} + 1e-3)) * {{vdd}}")
     lines += ["", "* model in place of crudac_analog"]
-    lines += part_deck._wrapped(part_deck.INPUTS + ["vout", "vdd", "0", "part"],
+    lines += part_deck.wrapped(part_deck.INPUTS + ["vout", "vdd", "0", "part"],
                                 "ndac vrefh vrefl ibias ")
     lines += model_card(parameters)
     lines += ["cload vout 0 20p", "",

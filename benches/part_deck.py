@@ -60,15 +60,11 @@ def levels(code, cal):
     return level
 
 
-def reading_times(count):
-    """Two readings a dwell, in us: halfway and at its end."""
-    return [(DWELL_US * state + DWELL_US / 2, DWELL_US * (state + 1)) for state in range(count)]
-
-
 # ------------------------------------------------------------------------------
 # Deck text
 # ------------------------------------------------------------------------------
-def _wrapped(items, first, indent="+ ", width=88):
+def wrapped(items, first, indent="+ ", width=88):
+    """Continuation lines of at most width characters."""
     lines, line = [], first
     for item in items:
         if len(line) + len(item) + 1 > width:
@@ -85,7 +81,7 @@ def state_source(count):
     for state in range(1, count):
         points += [f"{DWELL_US * state}u {state - 1}", f"{DWELL_US * state + EDGE_US}u {state}"]
     points += [f"{DWELL_US * count}u {count - 1}", f"{DWELL_US * count + EDGE_US}u 0"]
-    return _wrapped(points, "vstate   state      0      pwl(") + ["+ )", "rstate   state      0      1k"]
+    return wrapped(points, "vstate   state      0      pwl(") + ["+ )", "rstate   state      0      1k"]
 
 
 def input_source(name, states):
@@ -94,7 +90,7 @@ def input_source(name, states):
     for index, (code, cal) in enumerate(states):
         level = levels(code, cal)[name]
         points += [f"{index - 0.3:g},{level}", f"{index + 0.3:g},{level}"]
-    lines = _wrapped([point + "," for point in points[:-1]] + [points[-1] + ")"],
+    lines = wrapped([point + "," for point in points[:-1]] + [points[-1] + ")"],
                      f"b{name:<7} {name}_src  0 v={{vdd}}*pwl(v(state), ")
     return lines + [f"r{name:<7} {name}_src  a_{name}  {SOURCE_OHMS}"]
 
@@ -139,7 +135,7 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
     for name in INPUTS:
         out += input_source(name, states)
     out += ["", "* DAC and load"]
-    out += _wrapped([f"a_{name}" for name in INPUTS] + ["vout", "vdd", "0", "crudac_analog"],
+    out += wrapped([f"a_{name}" for name in INPUTS] + ["vout", "vdd", "0", "crudac_analog"],
                     "xdac vrefh vrefl ibias ")
     out += ["cload vout 0 {cload}", ""]
 
@@ -150,7 +146,7 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
             "set numdgt=12",
             "set wr_singlescale",
             "set wr_vecnames"]
-    out += _wrapped(NODES, "set readings = ( ", "+ ") + ["+ )"]
+    out += wrapped(NODES, "set readings = ( ", "+ ") + ["+ )"]
     out += ["save $readings",
             "",
             "* The operating point at time 0 starts from zero with gmin stepping, and",

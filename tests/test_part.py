@@ -308,3 +308,8 @@ def test_garbled_input_fails(tmp_path, capsys, damage, message):
     path.write_text(damage(path.read_text()))
     assert part.main(["part.py", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_committed_deck_is_the_generator_output():
+    import part_deck
+    assert (ROOT / "benches" / "part.sp").read_text() == part_deck.deck(part_deck.STATES)
