@@ -14,7 +14,6 @@ simulation, missing output or check that does not hold exits 1.
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
