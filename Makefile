@@ -12,10 +12,10 @@ TYP_RUN := build/signoff/crudac.sim.typ/spec/typ/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/gds/crudac_core.gds
 
-.PHONY: all cosim sequences typ gds core layout-png corners mc crossed model trim logic flow \
+.PHONY: all cosim sequences typ gds core layout-png corners mc crossed offset-budget model trim logic flow \
 	datasheet test pytest signoff clean
 
-all: cosim gds model
+all: cosim $(CORE_GDS) model
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -41,25 +41,33 @@ $(SEQUENCES) &: benches/sequence.py
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
-typ: $(COSIM) $(SEQUENCES) gds
+typ: $(COSIM) $(SEQUENCES) $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 	$(PYTHON) doc/plot_vout.py $(TYP_RUN)/vout.txt benches/typ.json build/typ_vout.png
 
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# gds only draws, so a patched layout script is rebuilt by it alone.
-gds:
+# gds always draws, so a patched layout script is rebuilt by it alone; the
+# benches and the sign-off take the file, drawn once after a script changes.
+define draw_core
 	rm -f $(CORE_GDS) && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core_gds.log 2>&1
 	@test -s $(CORE_GDS) || { tail -n 20 build/core_gds.log; exit 1; }
+endef
+
+gds:
+	$(draw_core)
+
+$(CORE_GDS): layout/core.tcl layout/tapbuf.tcl
+	$(draw_core)
 
 core: gds
 	$(SIGNOFF) run signoff/core.toml -j 2 | tee build/core.signoff.log
 	@cat build/signoff/core/spec/table.md
 	@tail -n 1 build/core.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-layout-png: gds
+layout-png: $(CORE_GDS)
 	$$PYTHON_EXE doc/plot_layout.py $(CORE_GDS) doc/core_layout.png
 
 # Corners and mismatch
@@ -93,16 +101,32 @@ define sweep
 endef
 
 # every deck bench at every locked corner
-corners: $(COSIM) $(SEQUENCES) gds
+corners: $(COSIM) $(SEQUENCES) $(CORE_GDS)
 	$(call sweep,corners,$(CONFIG),$(SWEEP) corners $(CONFIG),$(SWEEP) benches $(CONFIG))
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSED_BENCHES := step cal_step buffer_offset powerup tapbuf_loop outamp_loop vtoi_loop
 
-crossed: $(COSIM) $(SEQUENCES) gds
+crossed: $(COSIM) $(SEQUENCES) $(CORE_GDS)
 	$(call sweep,crossed,$(CROSSED),$(SWEEP) corners $(CROSSED) --own,echo $(CROSSED_BENCHES))
 
-mc: gds
+# budget of the tap buffer by device at every locked and crossed corner, set
+# against buffer_offset's row at the locked corners
+BUDGET_DIR := build/offset_budget
+
+offset-budget: $(CORE_GDS)
+	@mkdir -p $(BUDGET_DIR)
+	@locked=$$($(SWEEP) corners $(CONFIG)) && crossed=$$($(SWEEP) corners $(CROSSED) --own) || exit 1; \
+	$(SIGNOFF) sim $(CONFIG) offset_budget --corner $$locked -j $(CORES) \
+		--out $(BUDGET_DIR)/locked > $(BUDGET_DIR)/locked.log 2>&1 || { cat $(BUDGET_DIR)/locked.log; exit 1; }; \
+	$(SIGNOFF) sim $(CROSSED) offset_budget --corner $$crossed -j $(CORES) \
+		--out $(BUDGET_DIR)/crossed > $(BUDGET_DIR)/crossed.log 2>&1 || { cat $(BUDGET_DIR)/crossed.log; exit 1; }; \
+	$(SIGNOFF) sim $(CONFIG) buffer_offset --corner $$locked -j $(CORES) \
+		--out $(BUDGET_DIR)/measured > $(BUDGET_DIR)/measured.log 2>&1 || { cat $(BUDGET_DIR)/measured.log; exit 1; }; \
+	cat $(BUDGET_DIR)/locked.log $(BUDGET_DIR)/crossed.log $(BUDGET_DIR)/measured.log
+	$(PYTHON) doc/budget.py --run $(RUN) --from $(BUDGET_DIR) --out doc/offset_budget.rst
+
+mc: $(CORE_GDS)
 	@mkdir -p build/mc
 	@others=$$($(SWEEP) corners $(CONFIG) --others) || exit 1; \
 	failed=""; \
@@ -137,7 +161,7 @@ $(MODEL_OSDI): model/crudac_model.va
 # it. The agreement rows read seeds 1 to 5 only, so signoff sim reports them
 # unmeasured above 5 and exits 1; the part of seed SEED is judged by its own
 # run, which writes model.json only when every simulation and check passed.
-trim: gds $(MODEL_OSDI)
+trim: $(CORE_GDS) $(MODEL_OSDI)
 	@mkdir -p build
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples $(SEED) -j $(CORES) --out build/trim \
 		> build/trim.log 2>&1
@@ -176,7 +200,7 @@ pytest:
 # Every configuration runs at once, each to its own log, printed when all end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: $(COSIM) $(SEQUENCES) gds $(MODEL_OSDI)
+signoff: $(COSIM) $(SEQUENCES) $(CORE_GDS) $(MODEL_OSDI)
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
 	done; wait
