@@ -10,7 +10,7 @@ namespace eval tapbuf {
     # input pair XP4, XP5, each device
     variable pair_w      10.0
     variable pair_l      0.2
-    variable pair_nf     50
+    variable pair_nf     100
 
     # PMOS bias XP0..XP3 and output source XP8, one finger size
     variable bias_w      2.5
@@ -22,14 +22,14 @@ namespace eval tapbuf {
     variable xp8_nf      16
 
     # PMOS mirror XP6, XP7
-    variable mirror_w    10.0
-    variable mirror_l    1.0
-    variable xp6_nf      2
-    variable xp7_nf      2
+    variable mirror_w    20.0
+    variable mirror_l    4.0
+    variable xp6_nf      4
+    variable xp7_nf      4
 
     # NMOS sinks XN2, XN3 and their reference finger XN0
-    variable sink_w      2.24
-    variable sink_l      9.0
+    variable sink_w      4.96
+    variable sink_l      20.0
     variable xn2_nf      5
     variable xn3_nf      5
     variable xn0_nf      1
@@ -49,11 +49,15 @@ namespace eval tapbuf {
     variable xn6_l       1.0
     variable xn6_nf      2
 
+    # start-up of the sinks' gate XN7
+    variable xn7_w       2.0
+    variable xn7_l       2.0
+
     # compensation XR0, XC0
     variable res_w       1.0
     variable res_l       45.0
-    variable cap_w       32.0
-    variable cap_l       32.0
+    variable cap_w       40.0
+    variable cap_l       40.0
 }
 
 # ==============================================================================
@@ -122,7 +126,13 @@ proc tapbuf::device {type args} {
     variable cells
     set key [list $type {*}$args]
     if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sky130::$type {*}$args]
+        # the generator's cell names can collide for other sizes, and it then
+        # redraws the earlier cell in place
+        set name [magic::gencell_makecell sky130::$type {*}$args]
+        if {$name in [dict values $cells]} {
+            error "generator gave $name again for $key"
+        }
+        dict set cells $key $name
     }
     return [dict get $cells $key]
 }
@@ -360,6 +370,8 @@ proc tapbuf_draw {} {
         set res [device sky130_fd_pr__res_high_po_1p41 w $res_w l $res_l \
             viagl 100 viagr 100]
         set cap [device sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
+        set xn7 [device sky130_fd_pr__nfet_01v8 w $xn7_w l $xn7_l nf 1 \
+            guard 0 botc 0 viagate 0]
 
         # interleaved rows must give each device its own finger count
         set sinks [dict merge [dict create fa 0 fb 0] \
@@ -415,11 +427,11 @@ proc tapbuf_draw {} {
         set row_top [expr {$row_y + max($sink_w, $xn1_w, $casc_w, $xn6_w)}]
         set y [expr {$row_top + 0.9}]
         set up_tracks [dict create]
-        foreach net {o1 mb nb nc out} {
+        foreach net {o1 mb nb nc out tail} {
             dict set up_tracks $net $y
             set y [expr {$y + $track}]
         }
-        set out_low [expr {$y - $track}]
+        set tracks_top [expr {$y - $track}]
 
         lassign [place_mos $xn0 [expr {$margin + 4.0}] $row_y] x0 y0 x1 y1
         route_row [strips $x0 $sink_l $xn0_nf] $y0 $y1 [drains [list nb $xn0_nf]] \
@@ -455,13 +467,20 @@ proc tapbuf_draw {} {
         gate_bar [lindex [gates $x0 $xn6_l $xn6_nf] 0] $stub [expr {$y1 + 0.275}] $stub
         strap o1 $stub [expr {$y1 + 0.275}] [dict get $up_tracks o1]
 
+        # start-up XN7: tail to nb, gate on fa
+        lassign [place_mos $xn7 [expr {$x1 + 1.5}] $row_y] x0 y0 x1 y1
+        route_row [strips $x0 $xn7_l 1] $y0 $y1 [list tail] nb [dict get $up_tracks nb] $up_tracks
+        set stub [expr {$x1 + 0.6}]
+        gate_bar [lindex [gates $x0 $xn7_l 1] 0] $stub [expr {$y1 + 0.275}] $stub
+        strap fa $stub [expr {$y1 + 0.275}] $fa_low
+
         # --------------------------------------------------------------------------
         # Zero resistor XR0 across the cell, o1 end left, rz end right
         # --------------------------------------------------------------------------
         set res_end [expr {($res_l - 0.16) / 2.0 + 1.985}]
         set res_half [expr {$res_end + 0.74}]
         set res_x [expr {$margin + $res_half}]
-        set res_y [expr {$out_low + 2.2}]
+        set res_y [expr {$tracks_top + 2.2}]
         box values [grid $res_x]um [grid $res_y]um [grid $res_x]um [grid $res_y]um
         getcell $res 90 child 0 0 parent [grid $res_x]um [grid $res_y]um
         select clear
@@ -649,12 +668,17 @@ proc tapbuf_draw {} {
             dict set down_tracks $net $y
             set y [expr {$y + $track}]
         }
-        set pmos_y [expr {$y + 0.1}]
+        # a second well tap under the row keeps the tall mirror fingers within
+        # the latch-up distance
+        set under_tap [expr {$y + 0.1}]
+        set pmos_y [expr {$under_tap + 0.41 + 0.5}]
         set height [expr {max($pmos_y + max($bias_w, $mirror_w) + 0.7 + $rail, $cap_y + $my1 + 1.0)}]
         set height [expr {ceil($height * 10.0 - 1e-6) / 10.0}]
         set top [expr {$height - $rail}]
 
-        lassign [place_mos $bias $margin $pmos_y] x0 y0 x1 y1
+        # tops aligned, so the short bias fingers stay near the well tap
+        set bias_y [expr {$pmos_y + max($bias_w, $mirror_w) - $bias_w}]
+        lassign [place_mos $bias $margin $bias_y] x0 y0 x1 y1
         route_row [strips $x0 $bias_l $bias_nf] $y0 $y1 [drains $bias_groups] \
             vdd $top $down_tracks
         set stub [expr {$x1 + 0.6}]
@@ -679,7 +703,11 @@ proc tapbuf_draw {} {
         tap p 0.3 0.4 [expr {$cell_w - 0.3}] 0.81
         rect metal1 0 $top $cell_w $height
         tap n 1.3 [expr {$top + 0.15}] [expr {$pmos_right + 0.7}] [expr {$top + 0.56}]
-        rect nwell 1.0 [expr {$pmos_y - 0.6}] [expr {$pmos_right + 1.0}] [expr {$height - 0.2}]
+        rect nwell 1.0 [expr {$under_tap - 0.3}] [expr {$pmos_right + 1.0}] [expr {$height - 0.2}]
+        # li only, since the drain straps cross it on m1; the well joins it to vdd
+        rect nsd 1.3 $under_tap [expr {$pmos_right + 0.7}] [expr {$under_tap + 0.41}]
+        rect nsc 1.42 [expr {$under_tap + 0.12}] [expr {$pmos_right + 0.58}] [expr {$under_tap + 0.29}]
+        rect locali 1.34 [expr {$under_tap + 0.12}] [expr {$pmos_right + 0.66}] [expr {$under_tap + 0.29}]
 
         # --------------------------------------------------------------------------
         # m2 tracks and m3 columns
