@@ -82,17 +82,36 @@ def typical(entries):
 
 
 def limit_text(row):
-    if row.get("stretch"):
-        prefix = "stretch, "
-    else:
-        prefix = ""
+    if "min" not in row and "max" not in row:
+        return "reported"
+    prefix = "stretch, " if row.get("stretch") else ""
     if "min" in row and "max" in row:
         return f"{prefix}{row['min']:g} to {row['max']:g}"
     if "max" in row:
         return f"{prefix}at most {row['max']:g}"
     if "min" in row:
         return f"{prefix}at least {row['min']:g}"
-    return f"{prefix}reported"
+
+
+def drawn_cells(config):
+    """Short names of the cells that a configuration simulates from their layout."""
+    data = tomllib.loads(need(config).read_text())
+    return [cell["name"].removeprefix("crudac_") for cell in data.get("cell", [])
+            if cell.get("layout")]
+
+
+def netlist_text(netlist, drawn):
+    """signoff's netlist word in the datasheet's terms.
+
+    signoff calls a run schematic when any of its cells is, so a whole-circuit
+    row on the drawn core reads schematic there.
+    """
+    cells = ", ".join(drawn)
+    if netlist == "schematic" and drawn:
+        return f"extracted {cells}, other blocks schematic"
+    if netlist == "layout" and drawn:
+        return f"extracted {cells}"
+    return netlist
 
 
 def statuses(*folders):
@@ -243,7 +262,7 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def electrical_rows(rows, found, run, status=None):
+def electrical_rows(rows, found, run, status=None, drawn=()):
     status = status or {}
     table = []
     for name, row in rows.items():
@@ -254,7 +273,7 @@ def electrical_rows(rows, found, run, status=None):
                           "not measured", run, state))
             continue
         figures = [value for _, value, _, _ in entries]
-        netlists = sorted({netlist for _, _, _, netlist in entries})
+        netlists = sorted({netlist_text(netlist, drawn) for _, _, _, netlist in entries})
         table.append((name, limit_text(row), number(min(figures)), number(typical(entries)),
                       number(max(figures)), entries[0][2] or row.get("unit", ""),
                       ", ".join(netlists), run, state))
@@ -287,7 +306,8 @@ def write(args):
                        for part, before, after in zip(parts, untrimmed, trimmed)])
     electrical = rst_table(("row", "limit", "min", "typ", "max", "unit", "netlist", "run",
                             "status"),
-                           electrical_rows(rows, found, args.run, statuses(folder, core)))
+                           electrical_rows(rows, found, args.run, statuses(folder, core),
+                                           drawn_cells(ROOT / "signoff" / "crudac.toml")))
     text = TEMPLATE.format(run=args.run, electrical=electrical, seeds=seeds,
                            seed_count=len(parts), settling=settling,
                            overshoot=overshoot * 1e3,
@@ -375,9 +395,10 @@ describes. Typical is the tt figure, or the
 median over the tt seeds. Model rows come from the Verilog-A model built
 from each part's own transistor readings, the others from transistor
 simulation with the core (coarse string, tap switches, tap buffers)
-extracted from its layout and the other blocks from their schematics, which
-signoff reports as a schematic netlist. Logic and flow rows are RTL and
-layout results. The status is signoff's own; a stretch row gates nothing.
+extracted from its layout and the other blocks from their schematics, as
+the netlist column says. Logic and flow rows are RTL and layout results.
+The status is signoff's own, which says "on the schematic" for any run with
+a schematic block in it; a stretch row gates nothing.
 
 {electrical}
 

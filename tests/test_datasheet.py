@@ -47,3 +47,21 @@ def test_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["datasheet.py", "--run", "R-9", "--from", str(tmp_path / "crudac"),
                            "--out", str(tmp_path)]) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
+
+
+def test_drawn_core_named_in_the_netlist_column():
+    rows = {"settling": {"max": 4, "unit": "us"}}
+    found = {"settling": [("tt", 0.7, "us", "schematic")]}
+    table = datasheet.electrical_rows(rows, found, "R-9", drawn=["core"])
+    assert table[0][6] == "extracted core, other blocks schematic"
+    assert datasheet.netlist_text("layout", ["core"]) == "extracted core"
+    assert datasheet.netlist_text("configured", ["core"]) == "configured"
+
+
+def test_bare_row_is_reported():
+    assert datasheet.limit_text({"stretch": True}) == "reported"
+    assert datasheet.limit_text({"stretch": True, "max": 0.5}) == "stretch, at most 0.5"
+
+
+def test_drawn_cells_read_from_the_configuration():
+    assert datasheet.drawn_cells(ROOT / "signoff" / "crudac.toml") == ["core"]
