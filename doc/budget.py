@@ -179,7 +179,18 @@ def document(run, locked, crossed, sigma, size):
     lines += table(["corner", "budget (mV)", "measured (mV)", "ratio",
                     "drift to -40 C (mV)", "drift to 105 C (mV)", "largest offset",
                     "largest drift"], rows)
-    lines += [""]
+    ratios = [float(row[3]) for row in rows]
+    worst = max(abs(1 - ratio) for ratio in ratios)
+    verdict = ("within" if worst <= AGREEMENT else "outside")
+    carriers = sorted({row[7] for row in rows})
+    lines += ["",
+              f"The budget lies {verdict} {AGREEMENT * 100:.0f} % of the measured figure at every",
+              f"corner (largest departure {worst * 100:.0f} %). The pair's threshold sets the",
+              "offset and is referred one to one at every temperature, so it adds no",
+              "drift. The drift comes from the loads whose referral factor moves with",
+              f"temperature ({', '.join(carriers)} and their twins): the pair's gm rises",
+              "less toward -40 C than the load's gm for a given threshold error, so",
+              "their share of the offset grows in proportion to it.", ""]
 
     for index, corner in enumerate(LOCKED, start=3):
         title = f"{index}. Devices at {corner}"

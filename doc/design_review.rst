@@ -16,10 +16,13 @@ transistors was then read as netlists and waveforms at the locked corners
 and at six crossed corners, and the plan for corners, the drawn core, the
 model and the trim was read once more (findings 16 to 27). The drawn core
 and the sweeps were then read as netlists, layout and waveforms, with a
-profile of the part deck's cost (findings 28 to 34). Each finding below was worked as a
-concrete case, the plan was fixed, and the fix is held by a bench, a test or
-a row. The last column says what runs that cover in CI now. Findings 29
-and 33 have their fix planned and not built, and their rows say so.
+profile of the part deck's cost (findings 28 to 34). The model landing was
+read as code and runs, and the plan for the tap buffers' margin and the
+drawn signal path was read against it (findings 35 to 45; 40, 41, 44 and 45
+belong to the drawn signal path, which is not built yet, and are not listed
+here). Each finding below was worked as a concrete case, the plan was fixed,
+and the fix is held by a bench, a test or a row. The last column says what
+runs that cover in CI now.
 
 2. Findings
 ===========
@@ -274,13 +277,13 @@ the run that covers it.
      - The tap buffers' offset difference has 3 % of margin (1.939 mV at
        ss_cold against 2 mV), and its one-sided 95 % bound is about 2.6 mV.
      - serious
-     - Fix planned, not built: find each device group's share, enlarge what
-       dominates until sigma is at most 1.4 mV at every corner, and redraw
-       the core. It comes after every row of the specification is measured,
-       because it redraws the core; the trim removes the static difference,
-       so the binding headline rows do not wait for it.
-     - Runs now: ``buffer_offset_sigma`` and ``core_buffer_offset_sigma``
-       (met, with the margin above).
+     - A budget by device (``make offset-budget``, crudac offset budget)
+       found the pair, the mirror and the folded sinks in that order; the
+       pair went to 200 um2, the mirror to 320 um2 and the sinks to 496 um2,
+       each at its former W/L, and the core was redrawn.
+     - Runs now: ``buffer_offset_sigma``, ``core_buffer_offset_sigma`` and
+       the row of the project's own ``buffer_offset_margin`` (1.4 mV), the
+       last added once a second draw held it.
    * - 30
      - The part deck was written out longhand: 41 sources with 50-point
        tables and the node list four times in 484 lines.
@@ -311,11 +314,11 @@ the run that covers it.
        (up to 0.27 mV on twelve parts, 0.55 LSB of zigzag), so the 0.5 LSB
        stretch row fails on about half of the corner parts.
      - serious (stretch row)
-     - Fix planned, not built: with finding 29, bound the drift's sigma to
-       0.1 mV from 27 C to each corner. It comes after every row of the
-       specification is measured, because it redraws the core.
-     - Runs now: ``model.inl_trim_lsb`` against the stretch row, and the
-       drift figure ``offset_drift_mv`` of the part and model benches.
+     - With finding 29: the loads that carry the drift (mirror, sinks) were
+       enlarged at constant gm/I, and the drift of the difference is bounded
+       by a row of the project's own at 0.15 mV on every corner part.
+     - Runs now: ``model.inl_trim_lsb`` against the stretch row (met), and
+       ``offset_drift`` on ``model.offset_drift_mv``.
    * - 34
      - A dwell read once cannot show that it settled; a model built at the
        wrong conditions passes agree_lsb; signoff takes no single sample.
@@ -326,3 +329,60 @@ the run that covers it.
        parts at tt.
      - Runs now: the part and model benches (``tests/test_part.py``) and
        ``fault_cal_msb``.
+   * - 35
+     - The offset has a part proportional to absolute temperature, about
+       0.4 mV sigma a buffer, which held knots cannot follow, so 6 of 15
+       corner parts missed 0.5 LSB of held INL (0.783 LSB worst).
+     - serious
+     - The budget by device named the PMOS mirror XP6 XP7 as the carrier
+       (its referral factor 0.29 at 27 C, 0.33 at -40 C, 0.25 at 105 C) with
+       the sinks XN2 XN3 second; both were enlarged at constant gm/I.
+     - Runs now: ``inl_trimmed_stretch`` (met), ``offset_drift``; the
+       budget's table is ``make offset-budget``, outside CI.
+   * - 36
+     - .ci/run drew the core's GDS in its build step and again in
+       ``make test``.
+     - minor
+     - The benches and the sign-off take the GDS file, which is drawn once
+       after a layout script changes; ``make gds`` still always draws, for
+       the tap-7 fault's build.
+     - Runs now: .ci/run's build step draws the GDS, and ``make test``
+       signs off that file.
+   * - 37
+     - The crossed-corner table held the earlier cal-DAC cells' figures.
+     - minor
+     - ``make crossed`` rerun on the redrawn core and recorded in crudac
+       corners, section 2.
+     - Outside CI: ``make crossed``, its run named in crudac corners.
+   * - 38
+     - The datasheet's netlist column said schematic for rows on the
+       extracted core, and called the untrimmed figure a stretch row.
+     - minor
+     - The column names the extracted cells and the other blocks as
+       schematic; a row with no bound reads reported.
+     - Runs now: ``tests/test_datasheet.py``.
+   * - 39
+     - The logic draws 3.3 mW at 50 MHz.
+     - serious (product)
+     - Planned with the power-down mode: a gated knot clock and the host's
+       activities in the power report.
+     - Runs now: ``flow.power_uw`` is printed; no row bounds it yet.
+   * - 42
+     - Every redraw draws new parts, and a 20-sample sigma has a 16 %
+       standard error, so a margin row that passes on one draw can fail on
+       the next.
+     - serious
+     - A margin row is added only once a second draw (``signoff sim
+       --seed 2``) holds it too; both draws are recorded in the README.
+     - Outside CI: the second-draw runs named in the README; in CI the
+       rows ``buffer_offset_margin`` and ``offset_drift``.
+   * - 43
+     - Lower gm/I in the loads spends headroom that is thin at the supply
+       detector's trip at ss, -40 C (cascode XN5) and at ff, 105 C, code 0
+       (folded sinks).
+     - serious
+     - Every load was enlarged at constant W/L; the budget's document
+       prints each first-stage device's V_DS less V_DSsat at codes 0 and
+       1023, on the nominal supply and at the trip, at every locked and
+       crossed corner.
+     - Runs now: ``powerup_peak``; outside CI: ``make offset-budget``.

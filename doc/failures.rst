@@ -68,6 +68,89 @@ crudac failures
    resistor is now L 45 um with the 32 um capacitor: 72.7 to 95 degrees and
    12.5 to 17.5 dB at the locked corners, unity gain near 6 MHz at tt.
 
+2.8 Tap buffer offset, first budget
+   ``make offset-budget`` on the landed buffer (a sim of offset_budget at tt
+   on the work tree) gave 1.04 mV a buffer in quadrature: the pair 0.83 mV,
+   the PMOS mirror XP6 XP7 0.54 mV, the folded sinks XN2 XN3 0.33 mV, the
+   cascodes 0.05 mV. The row's 20 seeds read 1.83 mV for the difference
+   (1.29 mV a buffer), which looked like a missing contributor, but 200 seeds
+   of the same bench read 1.50 mV (1.06 mV a buffer), so the 20-seed figure
+   sat 1.3 standard errors high. The kit draws threshold alone. The drift
+   came from the loads: the mirror's referral factor moved from 0.29 at 27 C
+   to 0.35 at -40 C and 0.25 at 105 C, and at the top tap at -40 C, where the
+   tail has 0.19 V of V_SD, it grew further (crudac offset budget, section
+   2).
+
+2.9 Attempt 1: pair, mirror and sinks enlarged
+   The pair went to W 1000 um (200 um2), the mirror to W 60 um, L 3 um and
+   the sinks to W 14.9 um, L 12 um, each at its former W/L. The budget fell
+   to 0.65 mV a buffer and the drift of one buffer at ss_cold to 0.055 mV,
+   but the tap buffer's phase margin on the schematic fell to 49.8 degrees
+   at ff_hot (sims of tapbuf_loop with --schematic on the work tree), from
+   the pair's drain capacitance at the fold nodes. A 40 um Miller capacitor
+   in place of the 32 um one gave 62.9 degrees.
+
+2.10 Attempt 2: mirror and sinks larger again
+   With the 40 um capacitor the mirror went to W 100 um, L 5 um (500 um2)
+   and the sinks to W 19.85 um, L 16 um. The budget read 0.62 mV a buffer
+   and the drift of one buffer 0.044 mV at ss_cold, 0.032 mV from 27 C to
+   105 C at tt and 0.037 mV at ff_hot. The extracted core gave a difference
+   sigma of 0.84 to 0.87 mV over the locked corners (20 seeds, a sim of
+   buffer_offset on the work tree). At ss_cold the sinks, the mirror and the
+   fold reference XP2 carried the drift in about equal parts, XP2 because
+   the cascode current is five times its current less the pair's.
+
+2.11 Attempt 3: sinks at the longest channel
+   The sinks and their reference finger went to L 20 um, W 24.8 um (496 um2),
+   the longest the nfet's bins allow. XP2 was left, because any finger but
+   the bias row's own would break its ratio to the diode, and the cascode
+   current multiplies that error by five. On the whole circuit (a sign-off
+   run of crudac.toml on the work tree) held INL at the corners fell to
+   0.11 to 0.25 LSB and the drift of the offset difference on the 15 corner
+   parts to at most 0.080 mV (0.036 mV rms), but two rows broke: the power-up
+   peak read 0.61 to 0.74 V at every corner, and settling took 1.30 to
+   1.56 us against 0.64 to 0.78 us before.
+
+2.12 Sinks' gate too slow at power-up
+   The sinks and their reference finger put about 10 pF on nb, which the
+   1.25 uA fold reference charged in about 5 us. On the 1 us ramp the buffers
+   sat at 0.64 V with their sinks off when the hold let go near 4 us, and
+   VOUT followed them to 0.67 V at tt (scratch run of the power-up deck's
+   first case). A start-up device XN7 (W 2 um, L 2 um) from the tail to nb,
+   with its gate on the fold node fa, charges nb while the pair holds fa near
+   the tail and turns off once the sinks pull fa down (V_GS about -0.4 V in
+   operation). The same case then read 0.222 to 0.231 V over the locked
+   corners (scratch runs on the schematic).
+
+2.13 Step slowed by the mirror's gate
+   The 500 um2 mirror put about 5 pF on its gate node, which the 1.25 uA
+   cascode current moves during a large step. The full-scale step at ss_hot
+   took 1.57 us on the schematic, against 1.16 us with a 180 um2 mirror (sims
+   of step at ss_hot with --schematic). The mirror is now W 80 um, L 4 um
+   (320 um2), between the two. On the extracted core the step then took
+   1.13 to 1.37 us, the tap buffer kept 58.5 degrees at ff_hot and the
+   power-up peak read 0.228 to 0.236 V (sims of step, tapbuf_loop and
+   powerup on the work tree).
+
+2.14 Drift of the difference on a second draw
+   With the 320 um2 mirror the budget gives the difference a drift sigma of
+   0.054 mV at ss_cold, and 60 seeds of a scratch bench (buffer_offset read
+   at 27 C, 1.8 V and at -40 C, 1.7 V on one draw) gave 0.051 mV, largest
+   0.131 mV. The model bench's first draw kept every corner part within
+   0.080 mV, but its second draw (``signoff sim --seed 2``) read 0.169 and
+   0.144 mV on two of five ss_cold parts (sample 20003 read 0.129 mV at
+   ss_hot and 0.157 mV at ff_hot as well), and 37 seeds of the second draw on
+   the scratch bench gave 0.066 mV, largest 0.169 mV. Three more budgets
+   were tried on copies of the cell and not taken (sims of offset_budget at
+   ss_cold and ff_hot): a mirror at W/L 80 (per buffer 0.038 against 0.038
+   mV at ss_cold), sinks at W/L 20 in weak inversion as well (0.049 mV), a
+   pair of L 0.5 um (0.41 mV, its tail in triode at the top tap) and of
+   L 0.25 um (0.046 mV). At ss_cold the drift is set by the mirror and the
+   sinks, whose referral factors rise about 25 % and 16 % from 27 C to
+   -40 C, since the pair's gm rises only about 6 %, and by the tail's
+   0.22 V of V_SD at the top tap. The drift row of 0.15 mV holds on the
+   first draw only and is not added; it stands in signoff/pending.
+
 3. Cal path
 ===========
 
@@ -376,6 +459,21 @@ crudac failures
 6.11 Redraw in one session
    ``cellname list exists`` returns the cell name, not 1, so a second draw in
    one Magic session failed. The test is fixed.
+
+6.12 Latch-up distance of the tall mirror
+   The 20 um mirror fingers made the PMOS row 20 um tall, and the bias
+   fingers at its foot and then the mirror's own lower end sat more than
+   15 um from the well tap along the top rail (LU.3). The bias row now aligns
+   its top with the mirror's, and a second tap strip, on local interconnect
+   only since the drain straps cross it on metal 1, runs under the row.
+
+6.13 Generator cell reused
+   The kit's generator named an nfet of W 2 um, L 1 um, one finger, as it had
+   named the output sink (W 6 um, L 1 um, two fingers) and redrew that cell
+   in place, so both devices and the cascode before them came out wrong (15
+   DRC rules, LVS short of two devices). The start-up device is now L 2 um,
+   and the drawing stops when the generator returns a cell name it has
+   already given for other sizes.
 
 7. Logic flow
 =============

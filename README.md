@@ -171,16 +171,21 @@ The core, crudac_core, is drawn by `layout/core.tcl` in Magic Tcl with the
 kit's own device generators. The coarse string is one row of 32 units with a
 dummy at each end, the 33 tap switches and their inverters run along it
 between the even and the odd bus, and the two tap buffers sit at either end
-of the string, mirrored about its axis. Each input pair is a common-centroid
-array (ABBA in two mirrored rows, a dummy at each row end) with its folded
-sinks, cascodes and mirror interleaved beside it. The string units are the
-kit's 5.73 um res_high_po of L 27.76 um (1645 ohm), the nearest width that
-the kit draws to the first-cut 4 um unit, at the same resistance.
+of the string, mirrored about its axis. Each input pair (W 1000 um,
+L 0.2 um, 100 fingers a side) is a common-centroid array (ABBA in two
+mirrored rows, a dummy at each row end). The folded sinks (W 24.8 um,
+L 20 um) sit in two rows with their drains alternating between the two
+sides, the PMOS mirror (W 80 um, L 4 um) interleaves its two halves finger
+by finger, and the cascodes XN4 are split about XN5. The tall mirror row has
+a second well tap under it for the latch-up distance. The string units are
+the kit's 5.73 um res_high_po of L 27.76 um (1645 ohm), the nearest width
+that the kit draws to the first-cut 4 um unit, at the same resistance.
 
 ![crudac_core layout](doc/core_layout.png)
 
 The picture is drawn from the built GDS by `doc/plot_layout.py`
-(`make layout-png`). The core measures 30951 um2 by signoff's area figure (run CI-5).
+(`make layout-png`). The core measures 44019 um2 by signoff's area figure
+(run CI-15), against 30951 um2 before the tap buffers were enlarged.
 
 ## 5. Use
 
@@ -194,6 +199,7 @@ where a picture in `doc/` is named.
 | `make core` | draws the core, then runs `signoff run signoff/core.toml`: DRC in Magic and KLayout, LVS, capacitance extraction and core_offset on the extracted netlist over 20 seeds, and prints the table |
 | `make corners` | runs every deck bench of `signoff/crudac.toml` at every locked corner and prints one table (`build/corners/table.txt`) |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` and prints one table (`build/crossed/table.txt`) |
+| `make offset-budget` | runs the tap buffer's offset budget by device at every locked and crossed corner and buffer_offset at the locked corners, and writes `doc/offset_budget.rst` (`RUN=NAME` names the run) |
 | `make mc SEEDS=20` | runs part, buffer_offset and cal_step over seeds 1 to 20 at tt and seeds 1 to 5 at each other locked corner, prints each seed's figures and their spread, and redraws `doc/mc_inl.png` |
 | `make layout-png` | redraws `doc/core_layout.png` from the GDS |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/crudac_model.osdi` (part of `make all`; the model bench compiles its own copy in each run) |
