@@ -19,6 +19,9 @@ import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import DatasheetError, need, rst_table  # noqa: E402
+
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSSED = ["x_ss_cold_low", "x_ff_hot_lv_low", "x_ff_hot_lv_high", "x_fs_cold", "x_sf_hot",
            "x_ff_cold"]
@@ -33,13 +36,6 @@ class BudgetDocError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def need(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetDocError(f"{path}: no such file")
-    return path
-
-
 def budget(folder, corner):
     return json.loads(need(Path(folder) / "spec" / "offset_budget" / corner / "budget.json")
                       .read_text())
@@ -94,15 +90,6 @@ def largest_share(report, quantity):
 # ------------------------------------------------------------------------------
 # Text
 # ------------------------------------------------------------------------------
-def table(header, rows):
-    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return lines
-
-
 def device_table(report, size):
     rows = []
     for name, entry in report["devices"][TOP].items():
@@ -116,7 +103,7 @@ def device_table(report, size):
                      f"{entry['test']['beta_v_per_unit'] * 10:+.3f}"])
     header = ["device", "W/L (um)", "sigma Vt (mV)", "k 27 C", "k -40 C", "k 105 C",
               "offset (mV)", "to -40 C (mV)", "to 105 C (mV)", "mV per 1 %"]
-    return table(header, rows)
+    return rst_table(header, rows).split("\n")
 
 
 def headroom_rows(report, corner):
@@ -176,9 +163,9 @@ def document(run, locked, crossed, sigma, size):
                      f"{total['offset'] * 1e3 / per_buffer:.2f}",
                      f"{total['cold'] * 1e3:.4f}", f"{total['hot'] * 1e3:.4f}",
                      largest_share(report, "offset"), largest_share(report, end)])
-    lines += table(["corner", "budget (mV)", "measured (mV)", "ratio",
+    lines += rst_table(["corner", "budget (mV)", "measured (mV)", "ratio",
                     "drift to -40 C (mV)", "drift to 105 C (mV)", "largest offset",
-                    "largest drift"], rows)
+                    "largest drift"], rows).split("\n")
     ratios = [float(row[3]) for row in rows]
     worst = max(abs(1 - ratio) for ratio in ratios)
     verdict = ("within" if worst <= AGREEMENT else "outside")
@@ -213,7 +200,8 @@ def document(run, locked, crossed, sigma, size):
         report = locked.get(corner) or crossed[corner]
         found, names = headroom_rows(report, corner)
         rows += found
-    lines += table(["corner", "code", "supply (V)", *names, "least", "tail V_SD (V)"], rows)
+    lines += rst_table(["corner", "code", "supply (V)", *names, "least", "tail V_SD (V)"],
+                       rows).split("\n")
     lines += [""]
     return "\n".join(lines) + "\n"
 
@@ -232,7 +220,7 @@ def main(argv):
         crossed = {corner: budget(folder / "crossed", corner) for corner in CROSSED}
         sigma = measured(folder / "measured")
         text = document(args.run, locked, crossed, sigma, sizes(args.cell))
-    except (BudgetDocError, KeyError, ValueError) as error:
+    except (BudgetDocError, DatasheetError, KeyError, ValueError) as error:
         print(f"budget.py: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
