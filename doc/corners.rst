@@ -17,70 +17,68 @@ sign-off run inside ``.ci/run`` named there, with the drawn core extracted.
 
 ``make corners`` runs every deck bench of signoff/crudac.toml at every locked
 corner, the rows' own benches and the part deck, and prints the table below.
-It is from run C-3: ``make corners CORES=3`` on a clean clone of commit
-8e4d488, 2026-12-20, beside ``make mc`` on five cores, which finished in
-56.5 minutes (119 CPU-minutes) and exited 0. buffer_offset gives the sigma
-over its row's 20 seeds; every other bench is one nominal run. Each
-simulation runs on one thread, so its time from deck to log is its CPU
-time: powerup took 1.86 (tt), 2.19 (ss_cold), 2.14 (ss_hot) and 1.64
-(ff_hot) minutes, 7.8 minutes in all, and part 7.8 to 8.7 minutes a corner.
-Every bench but part and powerup gives the figures of run C-2 on commit
-ca4d5d6, before both decks moved to Gear integration (crudac failures 4.12
-and 4.14); there powerup read 0.2170 (tt), 0.2200, 0.2300 and 0.2419 V
-(ff_hot) and took 14.4 minutes.
+It is from run C-4: ``make corners CORES=8`` on the work tree of commit
+d856d2c, 2026-12-21, whose cells, layout and benches it ran, on an otherwise idle
+machine. It finished in 16.1 minutes (64.8 CPU-minutes, user and system)
+and exited 0. buffer_offset gives the sigma over its row's 20 seeds; every
+other bench is one nominal run. The part deck's offset_drift_mv is the
+drift of the tap buffers' offset difference from 27 C, 1.8 V to the
+corner's conditions on the nominal part, which carries no mismatch and so
+shows the systematic drift alone.
 
 .. code-block:: text
 
    bench           figure                                  tt           ss_cold            ss_hot            ff_hot
-   buffer_offset   diff_mv                         sigma 1.83        sigma 1.94        sigma 1.71        sigma 1.75
-   buffer_offset   offset_e_mv                     sigma 1.45        sigma 1.55        sigma 1.34        sigma 1.38
-   buffer_offset   tail_vsd_v                   sigma 0.00241     sigma 0.00247     sigma 0.00202      sigma 0.0022
+   buffer_offset   diff_mv                        sigma 0.986        sigma 1.01       sigma 0.968        sigma 0.96
+   buffer_offset   offset_e_mv                    sigma 0.654       sigma 0.674       sigma 0.644       sigma 0.637
+   buffer_offset   tail_vsd_v                   sigma 0.00135     sigma 0.00144     sigma 0.00114     sigma 0.00125
    cal_step        step_uv                             62.371            61.168            62.612            63.127
-   outamp_loop     dc_gain_db                          97.873            84.469            100.99             81.48
-   outamp_loop     gain_margin_db                      18.706            15.653            17.296            18.983
-   outamp_loop     phase_margin_deg                    80.804            89.944            82.847            71.403
-   part            dnl_untrim_lsb                   0.0003942        0.00033147        0.00035813        0.00061491
-   part            dnl_untrim_lsb_trim_cond         0.0003942        0.00035561        0.00035561        0.00046626
-   part            inl_untrim_lsb                   0.0086778         0.0073753          0.008485          0.021314
-   part            inl_untrim_lsb_trim_cond         0.0086778         0.0071359         0.0071359          0.011231
+   outamp_loop     dc_gain_db                          97.882            84.474            100.98             81.49
+   outamp_loop     gain_margin_db                      18.031            15.843            17.412            19.483
+   outamp_loop     phase_margin_deg                    79.231            88.052            80.876            70.083
+   part            dnl_untrim_lsb                  0.00025796        0.00020073        0.00023618        0.00050229
+   part            dnl_untrim_lsb_trim_cond        0.00025796        0.00024103        0.00024103        0.00029868
+   part            inl_untrim_lsb                   0.0045272         0.0032122         0.0049232          0.024417
+   part            inl_untrim_lsb_trim_cond         0.0045272         0.0038223         0.0038223         0.0059018
+   part            offset_drift_mv                          0        2.3038e-05        0.00013574        0.00035678
    part            repeat_shift_uv                          0                 0                 0                 0
-   part            settle_shift_uv                   3.07e-05          1.87e-05          3.46e-05          3.17e-05
-   part            zigzag_lsb                       -0.008761        -0.0066183        -0.0088543         -0.013187
-   part            zigzag_lsb_trim_cond             -0.008761        -0.0072359        -0.0072359         -0.011359
-   powerup         final_late                         0.19971           0.20035           0.19957           0.19894
-   powerup         peak_v                             0.21511           0.21923           0.22526           0.23101
-   powerup         ramp_first                         0.21441           0.21923           0.21751           0.20998
-   powerup         ramp_follow                        0.21511           0.21922           0.21721           0.20932
-   powerup         ramp_late                          0.21019            0.2067           0.20674           0.20251
-   powerup         slow_first                         0.20755           0.20674           0.22121            0.2248
-   powerup         slow_follow                        0.21369           0.20757           0.22526           0.23101
-   powerup         slow_late                          0.21005           0.20674           0.20663           0.20268
-   step            cal_step_uv                         62.334            61.116            62.463            63.093
-   step            lsb_uv                              499.99            500.07            500.02            499.98
-   step            max_error_lsb                     0.051537          0.035643          0.073852           0.10188
-   step            offset_mv                         -0.34868           0.28534          -0.48046           -1.1232
-   step            reset_error_lsb                   0.012739          0.035643          0.073852         0.0051431
-   step            settle_down_us                     0.62757           0.70207           0.76754           0.52964
-   step            settle_up_us                       0.71642            0.7349           0.78076           0.64658
-   step            settle_us                          0.71642            0.7349           0.78076           0.64658
+   part            settle_shift_uv                   0.030028          0.028354          0.063114          0.029975
+   part            zigzag_lsb                      -0.0045576        -0.0032314        -0.0048228        -0.0077399
+   part            zigzag_lsb_trim_cond            -0.0045576        -0.0036906        -0.0036906        -0.0061958
+   powerup         final_late                          0.1998           0.20031           0.19968           0.19916
+   powerup         peak_v                             0.23319           0.22852           0.23309           0.23597
+   powerup         ramp_first                         0.23085           0.22852            0.2264           0.22914
+   powerup         ramp_follow                        0.22978           0.22832           0.22651           0.22892
+   powerup         ramp_late                          0.23318           0.20936           0.20714           0.21336
+   powerup         slow_first                          0.2171           0.21362           0.22516           0.22945
+   powerup         slow_follow                        0.22304            0.2096           0.23309           0.23597
+   powerup         slow_late                          0.23206           0.20936           0.20661            0.2137
+   step            cal_step_uv                         62.334            61.116            62.463            63.094
+   step            lsb_uv                              499.99            500.07            500.03               500
+   step            max_error_lsb                     0.050752          0.035616          0.074055           0.10672
+   step            offset_mv                         -0.26232           0.25436          -0.37647          -0.89387
+   step            reset_error_lsb                   0.012756          0.035616          0.074055         0.0051452
+   step            settle_down_us                       1.108            1.0126            1.1422           0.92611
+   step            settle_up_us                        1.2379            1.1322            1.3688            1.2085
+   step            settle_us                           1.2379            1.1322            1.3688            1.2085
    step            worst_code                             330                 0                 0               330
-   supply          idd0                           -0.00017929       -0.00017147       -0.00017368       -0.00018904
-   supply          idd1                           -0.00017938       -0.00017175       -0.00017398       -0.00018907
-   supply          idd2                           -0.00017855       -0.00017087       -0.00017315       -0.00018817
-   supply          idd3                           -0.00017857       -0.00017089       -0.00017317       -0.00018819
-   supply          idd_ua                              179.38            171.75            173.98            189.07
-   tapbuf_loop     dc_gain_db                          101.74            84.181            83.254            71.915
-   tapbuf_loop     gain_margin_db                       15.83            12.502            15.112            17.541
-   tapbuf_loop     phase_margin_deg                    86.447            95.439            87.717            72.686
+   supply          idd0                           -0.00017927       -0.00017142       -0.00017369       -0.00018904
+   supply          idd1                           -0.00017936       -0.00017171       -0.00017398       -0.00018907
+   supply          idd2                           -0.00017853       -0.00017083       -0.00017316       -0.00018817
+   supply          idd3                           -0.00017855       -0.00017085       -0.00017318       -0.00018819
+   supply          idd_ua                              179.36            171.71            173.98            189.07
+   tapbuf_loop     dc_gain_db                          96.508            97.126            81.054            67.985
+   tapbuf_loop     gain_margin_db                      22.061            18.716            21.205            22.449
+   tapbuf_loop     phase_margin_deg                    69.316             80.16            72.605            58.549
    typ             cal_step_uv                         62.332            61.115            62.459            63.092
-   typ             lsb_uv                              499.99            500.07            500.02            499.98
-   typ             max_error_lsb                     0.053542           0.03567          0.073978           0.10688
-   typ             offset_mv                          -0.3487           0.28533          -0.48052           -1.1232
-   typ             reset_error_lsb                   0.012777           0.03567          0.073978         0.0051966
+   typ             lsb_uv                              499.99            500.07            500.03               500
+   typ             max_error_lsb                      0.05181          0.035645          0.074197           0.11055
+   typ             offset_mv                         -0.26233           0.25435          -0.37654           -0.8939
+   typ             reset_error_lsb                   0.012799          0.035645          0.074197         0.0052053
    typ             worst_code                             288                 0                 0               288
    vtoi_loop       dc_gain_db                           56.89            55.805             56.42            56.377
    vtoi_loop       gain_margin_db                      14.525            19.357            12.586             11.52
-   vtoi_loop       phase_margin_deg                    74.127            81.023            70.212             68.12
+   vtoi_loop       phase_margin_deg                    74.126            81.023            70.212            68.119
 
 2. Crossed corners
 ==================
@@ -103,144 +101,66 @@ x_sf_hot           sf      1.7 V  105 C   typical
 x_ff_cold          ff      1.9 V  -40 C   typical
 ================== ======= ====== ======= =========================
 
-The figures below are from run X-3: ``make crossed`` on a clean clone of
-commit cc056f8, 2026-12-20, outside CI. buffer_offset ran over its row's 20
+The figures below are from run X-7: ``make crossed CORES=3`` on the work
+tree of commit d856d2c, 2026-12-21, outside CI, beside run CI-15; the cells,
+layout and benches are those of that commit. It took 32.0 minutes
+(70.0 CPU-minutes, user and system) and exited 0. buffer_offset ran over its row's 20
 seeds, and its rows give the sigma over them; every other bench is one
-nominal run. ``make crossed`` exited 1, because powerup missed its 0.25 V
-at x_sf_hot. The table has the form that ``make crossed`` prints, one column
+nominal run. The table has the form that ``make crossed`` prints, one column
 a crossing.
 
 .. code-block:: text
 
    bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
-   buffer_offset   diff_mv                         sigma 1.94        sigma 1.75        sigma 1.75         sigma 1.9        sigma 1.74        sigma 1.91
-   buffer_offset   offset_e_mv                     sigma 1.55        sigma 1.39        sigma 1.39        sigma 1.52        sigma 1.37        sigma 1.53
-   buffer_offset   tail_vsd_v                   sigma 0.00247      sigma 0.0022      sigma 0.0022     sigma 0.00251     sigma 0.00208     sigma 0.00256
+   buffer_offset   diff_mv                         sigma 1.01       sigma 0.961       sigma 0.961           sigma 1        sigma 0.97       sigma 0.999
+   buffer_offset   offset_e_mv                    sigma 0.674       sigma 0.637       sigma 0.637       sigma 0.665       sigma 0.645       sigma 0.664
+   buffer_offset   tail_vsd_v                   sigma 0.00144     sigma 0.00125     sigma 0.00125     sigma 0.00148     sigma 0.00117     sigma 0.00153
    cal_step        step_uv                             61.026             62.58            62.831            61.345            62.569            62.318
-   outamp_loop     dc_gain_db                          84.367            89.261            88.824            94.514            98.834            93.986
-   outamp_loop     gain_margin_db                      16.078            18.359            18.506            14.826            18.412             18.22
-   outamp_loop     phase_margin_deg                    76.681            71.275            83.634            84.966            75.582            84.217
-   powerup         final_late                         0.20043           0.19941           0.19934           0.20029           0.19958           0.19976
-   powerup         final_slow_late                    0.20043            0.1994              none              none           0.19964           0.19976
-   powerup         peak_v                             0.23381           0.23267            0.2453           0.22035           0.29377           0.20901
-   powerup         ramp_first                         0.23381           0.22327           0.21859           0.22035           0.22935           0.20869
-   powerup         ramp_follow                         0.2319           0.22414           0.21847           0.21772           0.22741           0.20901
-   powerup         ramp_late                          0.21681           0.21177           0.21576           0.20264           0.21058           0.20395
-   powerup         slow_first                         0.21688           0.22804           0.23192           0.20177           0.29377           0.20855
-   powerup         slow_follow                        0.21882           0.23267           0.24529           0.20386           0.23203           0.20534
-   powerup         slow_late                          0.21788           0.21227           0.20998           0.22024            0.2234           0.20448
-   step            cal_step_uv                         60.992            62.544            62.738            61.313            62.503            62.292
-   step            lsb_uv                              499.97            499.96            500.04            500.02            499.99            500.02
-   step            max_error_lsb                     0.035098          0.088828          0.070713          0.036154          0.068013          0.038462
-   step            offset_mv                          0.36398          -0.64816          -0.71784           0.23338          -0.47874          -0.31134
-   step            reset_error_lsb                  0.0027152         0.0066606          0.048277         0.0057466          0.031505         0.0037874
-   step            settle_down_us                     0.54347           0.53424           0.81674           0.60275           0.68364           0.63316
-   step            settle_up_us                       0.63546           0.64508           0.77578           0.62174           0.76752           0.67084
-   step            settle_us                          0.63546           0.64508           0.81674           0.62174           0.76752           0.67084
+   outamp_loop     dc_gain_db                          84.372            89.265            88.829            94.513            98.823             93.99
+   outamp_loop     gain_margin_db                      18.411            19.722            17.377            17.372            17.934            16.622
+   outamp_loop     phase_margin_deg                    75.133            69.984            81.824             83.11            73.931            82.317
+   powerup         final_late                         0.20039           0.19956           0.19949           0.20028           0.19969           0.19982
+   powerup         peak_v                             0.24148           0.23656           0.23669           0.23007           0.23411           0.22133
+   powerup         ramp_first                         0.24111           0.23446           0.22319           0.22961           0.23411           0.22097
+   powerup         ramp_follow                        0.24148           0.23377           0.22316           0.23007           0.23406           0.22133
+   powerup         ramp_late                          0.23258            0.2126           0.20244           0.22464           0.21538           0.22068
+   powerup         slow_first                         0.24116           0.23045           0.22944           0.21954           0.22729            0.2179
+   powerup         slow_follow                        0.23333           0.23656           0.23669           0.22967           0.23198             0.219
+   powerup         slow_late                          0.23258           0.21201           0.20229            0.2244           0.21451           0.22051
+   step            cal_step_uv                         60.992            62.545            62.738            61.313            62.503            62.292
+   step            lsb_uv                              499.96            499.97            500.05            500.02               500            500.02
+   step            max_error_lsb                     0.037487          0.091126          0.073066          0.037388          0.067303          0.037825
+   step            offset_mv                          0.33275          -0.49871          -0.56807            0.2208          -0.36424          -0.24347
+   step            reset_error_lsb                  0.0027154         0.0066742          0.048411         0.0057417          0.031594         0.0037876
+   step            settle_down_us                      1.0194             1.054            1.1668            1.0929           0.99943            1.0516
+   step            settle_up_us                          1.13            1.2159            1.2917             1.176            1.2863              1.04
+   step            settle_us                             1.13            1.2159            1.2917             1.176            1.2863            1.0516
    step            worst_code                             330               330               330               330               330               330
-   tapbuf_loop     dc_gain_db                          84.226            76.667            76.619             95.53            86.627            99.804
-   tapbuf_loop     gain_margin_db                      15.707            17.598            15.375            14.189            16.387            13.996
-   tapbuf_loop     phase_margin_deg                    78.957            72.348            91.414            89.997            80.246             91.16
+   tapbuf_loop     dc_gain_db                          97.088            72.843            72.797            98.452             84.83            110.04
+   tapbuf_loop     gain_margin_db                      21.691            22.518            22.272            21.106            22.236            21.228
+   tapbuf_loop     phase_margin_deg                    63.765            58.201             73.51            72.764            64.959            72.864
    vtoi_loop       dc_gain_db                          54.694            55.538            56.407            56.076            55.849            57.187
    vtoi_loop       gain_margin_db                      15.895             11.71            13.079            17.757            12.032            17.724
    vtoi_loop       phase_margin_deg                    76.647            68.612            71.375            79.521            69.019            79.497
 
-The output amplifier's hold device was then made stronger (commit d9bd202,
-crudac failures 5.9), so powerup, outamp_loop and step were run again at
-every crossing as run X-4, the ``signoff sim`` commands of ``make crossed``
-for those three benches on a clean clone of d9bd202. Their figures below
-take the place of the same benches' figures above.
-
-.. code-block:: text
-
-   bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
-   outamp_loop     dc_gain_db                          84.367             89.26            88.823            94.514            98.832            93.986
-   outamp_loop     gain_margin_db                      16.076            18.355            18.499            14.826            18.408            18.215
-   outamp_loop     phase_margin_deg                    76.673            71.268            83.629             84.96            75.574            84.211
-   powerup         final_late                         0.20042           0.19942           0.19933           0.20029           0.19958           0.19975
-   powerup         final_slow_late                    0.20043           0.19941           0.19934           0.20028           0.19958           0.19975
-   powerup         peak_v                              0.2336           0.25177           0.23236           0.21926           0.23567           0.21361
-   powerup         ramp_first                         0.23215           0.22461            0.2166           0.21802           0.22558           0.21361
-   powerup         ramp_follow                         0.2336           0.22297           0.21497           0.21926           0.22034           0.20874
-   powerup         ramp_late                          0.21841           0.21151           0.21542           0.20729           0.21092           0.20261
-   powerup         slow_first                         0.21752            0.2287           0.23236           0.20283           0.23567            0.2061
-   powerup         slow_follow                        0.21477           0.25177           0.22783           0.21079           0.23247           0.20584
-   powerup         slow_late                          0.21835           0.21218           0.20161           0.21749           0.21011           0.20075
-   step            cal_step_uv                         60.992            62.544            62.738            61.313            62.503            62.292
-   step            lsb_uv                              499.97            499.96            500.04            500.02            499.99            500.02
-   step            max_error_lsb                     0.035098          0.088828          0.070713          0.036153          0.068013          0.038283
-   step            offset_mv                          0.36398          -0.64821          -0.71788           0.23338          -0.47879          -0.31134
-   step            reset_error_lsb                  0.0027152         0.0066622          0.048282         0.0057464          0.031508         0.0037875
-   step            settle_down_us                     0.54334           0.53419           0.81642           0.60274           0.68363            0.6333
-   step            settle_up_us                       0.63548           0.64508           0.77581           0.62173           0.76749           0.67085
-   step            settle_us                          0.63548           0.64508           0.81642           0.62173           0.76749           0.67085
-   step            worst_code                             330               330               330               330               330               330
-
-The slow power-up ramp then took its first 0.3 V in 1 us (commit ca4d5d6,
-crudac failures 4.13), and the late case lost its slow average, so powerup
-was run once more at every crossing as run X-5, the ``signoff sim`` command
-of ``make crossed`` for powerup on a clean clone of ca4d5d6, the bench as
-committed now. Its figures take the place of powerup's figures above.
-
-.. code-block:: text
-
-   bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
-   powerup         final_late                         0.20042           0.19942           0.19933           0.20029           0.19958           0.19975
-   powerup         peak_v                              0.2336            0.2305            0.2492           0.21926           0.22882           0.21361
-   powerup         ramp_first                         0.23215           0.22461            0.2166           0.21802           0.22558           0.21361
-   powerup         ramp_follow                         0.2336           0.22297           0.21497           0.21926           0.22034           0.20874
-   powerup         ramp_late                          0.21841           0.21151           0.21542           0.20729           0.21092           0.20261
-   powerup         slow_first                         0.21846            0.2305           0.22731           0.20951            0.2223           0.20567
-   powerup         slow_follow                        0.21861            0.2305            0.2492           0.20762           0.22882           0.21198
-   powerup         slow_late                          0.21534           0.22165           0.21018            0.2149           0.20888           0.20716
-
-The power-up deck then moved from the trapezoidal rule to Gear, which
-read the slow peak at ff_hot 11 mV lower and within 1 mV of runs at tighter
-tolerances (commit 8e4d488, crudac failures 4.14). powerup was run at every
-crossing once more as run X-6, the ``signoff sim`` command of ``make
-crossed`` for powerup on the work tree of 8e4d488, whose deck and cells are
-the committed ones; it was not a clean clone. Its figures take the place of
-powerup's figures above.
-
-.. code-block:: text
-
-   bench           figure                       x_ss_cold_low   x_ff_hot_lv_low  x_ff_hot_lv_high         x_fs_cold          x_sf_hot         x_ff_cold
-   powerup         final_late                         0.20042           0.19941           0.19934           0.20029           0.19958           0.19975
-   powerup         peak_v                             0.23393           0.23076           0.22765           0.22042           0.22567           0.20969
-   powerup         ramp_first                         0.23393           0.21697           0.21073           0.22042           0.21704           0.20969
-   powerup         ramp_follow                        0.23393           0.21598           0.21071           0.21988           0.21708           0.20962
-   powerup         ramp_late                          0.21804           0.20366           0.20394            0.2094           0.21077            0.2009
-   powerup         slow_first                         0.21838           0.22509            0.2245           0.21091           0.22153           0.20776
-   powerup         slow_follow                        0.21807           0.23076           0.22765           0.20947           0.22567           0.20777
-   powerup         slow_late                          0.21804           0.20364           0.20401           0.20916           0.21082           0.20071
+Runs X-1 to X-6 (crudac failures 5.9, 5.10 and 4.13 to 4.14) were made on
+the earlier tap buffers and cal-DAC cells, and their figures no longer
+stand for the design.
 
 3. What failed
 ==============
 
-powerup failed twice at the crossings on the trapezoidal deck, both times on the slow supply ramp,
-where the hold lets go at the detector's trip: near 0.98 V of supply at
-x_sf_hot and 0.94 V at x_ff_hot_lv_low.
+Nothing failed at the crossings in run X-7. The thinnest figures are the
+power-up peak, 0.2415 V at x_ss_cold_low against 0.25 V (0.2339 V on the
+earlier buffers in run X-6), the tap buffer's phase margin, 58.2 degrees at
+x_ff_hot_lv_low, and the buffer offset difference, 1.01 mV sigma at
+x_ss_cold_low against 1.4 mV. Settling is 1.29 us at most against 2 us.
 
-* x_sf_hot, run X-3: 0.294 V, with the logic up first. The amplifier's hold
-  device could not hold its first stage at that supply. Mended in d9bd202
-  (crudac failures 5.9); X-4 reads 0.236 V and X-5 0.229 V.
-* x_ff_hot_lv_low, run X-4: 0.2518 V against 0.25 V, with the logic
-  following the supply. The DAC runs about 25 mV high just above so low a
-  trip, and the release step overshoots on top (crudac failures 5.10).
-  On the later trapezoidal bench (X-5) it read 0.2305 V and
-  x_ff_hot_lv_high 0.2492 V; on the Gear bench (X-6) 0.2308 V and 0.2277 V.
-
-On the Gear deck (X-6) every crossing meets the power-up row with 16 mV of
-margin at least: 0.2339 V at x_ss_cold_low, where the trapezoidal runs read
-the same, and 0.2308 V at x_ff_hot_lv_low. Part of the spread between X-4
-and X-5 at the fast and hot crossings was the trapezoidal rule's ringing
-(crudac failures 4.14). The trip still spreads from 0.94 to 1.55 V over the
-corners, and the DAC still runs about 20 mV high just above a low trip; a
-detector with less spread would widen the margin. No crossing was added as
-a row.
-
-Every other figure at the crossings meets the limit of the row it feeds.
-The thinnest are the buffer offset difference, 1.94 mV sigma at
-x_ss_cold_low against 2 mV (the same figure as the locked ss_cold corner),
-and settling, 0.82 us at x_ff_hot_lv_high against 4 us. The tap buffer's
-phase margin is 72.3 degrees at least, with gain margin 14.0 dB at least.
+On the earlier buffers powerup failed twice at the crossings on the
+trapezoidal deck, both times on the slow supply ramp, where the hold lets go
+at the detector's trip: 0.294 V at x_sf_hot in run X-3, mended by a stronger
+amplifier hold (crudac failures 5.9), and 0.2518 V at x_ff_hot_lv_low in run
+X-4, where the DAC runs about 25 mV high just above so low a trip (crudac
+failures 5.10). The trip still spreads from 0.93 to 1.54 V over the corners
+(the detector trip in the offset budget, run OB-1), and a detector with less
+spread would widen the power-up margin. No crossing was added as a row.

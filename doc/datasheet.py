@@ -100,6 +100,35 @@ def drawn_cells(config):
             if cell.get("layout")]
 
 
+def _deck_text(path):
+    """A deck with the project files it includes, for the cell names it holds."""
+    text = need(path).read_text()
+    for name in re.findall(r"^\.include\s+\$ROOT/(\S+)", text, re.MULTILINE):
+        text += _deck_text(ROOT / name)
+    return text
+
+
+def drawn_by_row(config):
+    """The drawn cells that each row's bench simulates, by row name."""
+    data = tomllib.loads(need(config).read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    if data.get("library", {}).get("layout"):
+        drawn |= set(data["library"].get("cells", []))
+    benches = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            text = _deck_text(ROOT / bench["deck"])
+            used = {name for name in drawn if name in text}
+        else:
+            used = drawn & set(bench.get("cell", []))
+        benches[bench["name"]] = sorted(name.removeprefix("crudac_") for name in used)
+    rows = {}
+    for path in [config, *([ROOT / data["include"]] if "include" in data else [])]:
+        for row in tomllib.loads(need(path).read_text()).get("spec", []):
+            rows[row["name"]] = benches.get(row["figure"].split(".")[0], [])
+    return rows
+
+
 def netlist_text(netlist, drawn):
     """signoff's netlist word in the datasheet's terms.
 
@@ -262,8 +291,9 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def electrical_rows(rows, found, run, status=None, drawn=()):
+def electrical_rows(rows, found, run, status=None, drawn=None):
     status = status or {}
+    drawn = drawn or {}
     table = []
     for name, row in rows.items():
         entries = found.get(name)
@@ -273,7 +303,7 @@ def electrical_rows(rows, found, run, status=None, drawn=()):
                           "not measured", run, state))
             continue
         figures = [value for _, value, _, _ in entries]
-        netlists = sorted({netlist_text(netlist, drawn) for _, _, _, netlist in entries})
+        netlists = sorted({netlist_text(netlist, drawn.get(name, [])) for _, _, _, netlist in entries})
         table.append((name, limit_text(row), number(min(figures)), number(typical(entries)),
                       number(max(figures)), entries[0][2] or row.get("unit", ""),
                       ", ".join(netlists), run, state))
@@ -307,7 +337,8 @@ def write(args):
     electrical = rst_table(("row", "limit", "min", "typ", "max", "unit", "netlist", "run",
                             "status"),
                            electrical_rows(rows, found, args.run, statuses(folder, core),
-                                           drawn_cells(ROOT / "signoff" / "crudac.toml")))
+                                           drawn_by_row(ROOT / "signoff" / "crudac.toml")
+                                           | drawn_by_row(ROOT / "signoff" / "core.toml")))
     text = TEMPLATE.format(run=args.run, electrical=electrical, seeds=seeds,
                            seed_count=len(parts), settling=settling,
                            overshoot=overshoot * 1e3,

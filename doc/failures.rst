@@ -74,8 +74,9 @@ crudac failures
    the PMOS mirror XP6 XP7 0.54 mV, the folded sinks XN2 XN3 0.33 mV, the
    cascodes 0.05 mV. The row's 20 seeds read 1.83 mV for the difference
    (1.29 mV a buffer), which looked like a missing contributor, but 200 seeds
-   of the same bench read 1.50 mV (1.06 mV a buffer), so the 20-seed figure
-   sat 1.3 standard errors high. The kit draws threshold alone. The drift
+   of the same bench (a sim of buffer_offset at tt with --samples 200 on the
+   landed cells) read 1.50 mV (1.06 mV a buffer), so the 20-seed figure sat
+   about 1.4 standard errors high. The kit draws threshold alone. The drift
    came from the loads: the mirror's referral factor moved from 0.29 at 27 C
    to 0.35 at -40 C and 0.25 at 105 C, and at the top tap at -40 C, where the
    tail has 0.19 V of V_SD, it grew further (crudac offset budget, section

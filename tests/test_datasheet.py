@@ -52,7 +52,7 @@ def test_missing_run_fails(tmp_path, capsys):
 def test_drawn_core_named_in_the_netlist_column():
     rows = {"settling": {"max": 4, "unit": "us"}}
     found = {"settling": [("tt", 0.7, "us", "schematic")]}
-    table = datasheet.electrical_rows(rows, found, "R-9", drawn=["core"])
+    table = datasheet.electrical_rows(rows, found, "R-9", drawn={"settling": ["core"]})
     assert table[0][6] == "extracted core, other blocks schematic"
     assert datasheet.netlist_text("layout", ["core"]) == "extracted core"
     assert datasheet.netlist_text("configured", ["core"]) == "configured"
@@ -65,3 +65,13 @@ def test_bare_row_is_reported():
 
 def test_drawn_cells_read_from_the_configuration():
     assert datasheet.drawn_cells(ROOT / "signoff" / "crudac.toml") == ["core"]
+
+
+def test_rows_name_only_the_drawn_cells_their_bench_simulates():
+    drawn = datasheet.drawn_by_row(ROOT / "signoff" / "crudac.toml")
+    assert drawn["settling"] == ["core"]
+    assert drawn["inl_trimmed"] == ["core"]
+    assert drawn["cal_step"] == []
+    assert datasheet.netlist_text("schematic", drawn["cal_step"]) == "schematic"
+    core = datasheet.drawn_by_row(ROOT / "signoff" / "core.toml")
+    assert core["core_buffer_offset_sigma"] == ["core"]

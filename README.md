@@ -53,91 +53,101 @@ up, on a fast or a slow supply ramp, at every locked corner.
 
 Every row of the locked limits and the project's own rows are listed below
 with their worst figure and corner, the figures at the other corners, and
-their status. The figures come from run CI-12, `.ci/run` on a clean clone of
-commit 52f9876 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
-and are taken from its `spec/values.csv` files. Run CI-10, on commit
-fc61596 before the flow's last settings, gave the same figures in every row
-but the flow's, which are given beside CI-12's. Corners are tt (1.8 V,
+their status. The figures come from run CI-15, `.ci/run` on a clean clone of
+commit d856d2c with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
+and are taken from its `spec/values.csv` files. Corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and ff_hot (1.9 V,
-105 C). The drawn core (coarse
-string, tap switches and both tap buffers) is extracted from its layout in
-every transistor and model row; the other blocks are simulated from their
-schematics with estimated wire loads, which signoff reports as a schematic
-netlist. Model rows come from the Verilog-A model built from each part's own
-transistor readings (section 3). The crossed corners are in
-`doc/corners.rst`.
+105 C). The drawn core (coarse string, tap switches and both tap buffers)
+is extracted from its layout in every transistor and model row, and the
+other blocks are simulated from their schematics with estimated wire loads,
+which signoff reports as a schematic netlist. Model rows come from the
+Verilog-A model built from each part's own transistor readings (section 3).
+The crossed corners are in `doc/corners.rst`.
 
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
 | inl_trimmed_yield | at least 0.9 | 1.0 (20 of 20 seeds within 0.75 LSB), tt | (tt only) | met |
-| inl_trimmed | at most 1.5 LSB | 0.783 LSB, ss_cold seed 5 | tt 0.134, ss_hot 0.649, ff_hot 0.724 | met |
-| inl_trimmed_stretch | at most 0.5 LSB | 0.783 LSB, ss_cold seed 5 | tt 0.134, ss_hot 0.649, ff_hot 0.724; 6 of 20 parts over | missed (stretch) |
-| inl_untrimmed | reported | 5.584 LSB, ss_cold | tt 5.078, ss_hot 4.899, ff_hot 4.905 | reported |
-| dnl_kept | at most 0.15 LSB | 0.0177 LSB, ss_hot | tt -0.0003, ss_cold 0.0000, ff_hot 0.0147 | met |
-| model_agreement | at most 0.2 LSB | 0.105 LSB, ff_hot | tt 0.062, ss_cold 0.066, ss_hot 0.083 | met |
-| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0606 LSB, tt | (tt only) | met |
-| dnl_kept_msb (project row) | at most 0.15 LSB | -0.0003 LSB, tt | (tt only, seeds 1 and 2) | met |
-| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.939 mV, ss_cold | tt 1.831, ss_hot 1.711, ff_hot 1.747 | met |
-| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.831 mV, tt | (tt only) | met |
+| inl_trimmed | at most 1.5 LSB | 0.325 LSB, ss_cold seed 4 | tt 0.130, ss_hot 0.244, ff_hot 0.297 | met |
+| inl_trimmed_stretch | at most 0.5 LSB | 0.325 LSB, ss_cold seed 4 | tt 0.130, ss_hot 0.244, ff_hot 0.297 | met (stretch) |
+| inl_untrimmed | reported | 4.363 LSB, ss_cold | tt 4.283, ss_hot 4.162, ff_hot 4.237 | reported |
+| dnl_kept | at most 0.15 LSB | 0.0961 LSB, ff_hot | tt 0.0909, ss_cold 0.0852, ss_hot 0.0943 | met |
+| model_agreement | at most 0.2 LSB | 0.105 LSB, ff_hot | tt 0.063, ss_cold 0.072, ss_hot 0.084 | met |
+| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0628 LSB, tt | (tt only) | met |
+| dnl_kept_msb (project row) | at most 0.15 LSB | 0.0909 LSB, tt | (tt only, seeds 1 and 2) | met |
+| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.012 mV, ss_cold | tt 0.986, ss_hot 0.968, ff_hot 0.960 | met |
+| buffer_offset_margin (project row) | sigma at most 1.4 mV, 20 seeds | 1.012 mV, ss_cold | tt 0.986, ss_hot 0.968, ff_hot 0.960 | met |
+| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.986 mV, tt | (tt only) | met |
 | cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
-| settling | at most 4 us | 0.7803 us, ss_hot | tt 0.7116, ss_cold 0.7343, ff_hot 0.6359 | met |
-| settling_stretch | at most 2 us | 0.7803 us, ss_hot | tt 0.7116, ss_cold 0.7343, ff_hot 0.6359 | met (stretch) |
+| settling | at most 4 us | 1.369 us, ss_hot | tt 1.238, ss_cold 1.132, ff_hot 1.208 | met |
+| settling_stretch | at most 2 us | 1.369 us, ss_hot | tt 1.238, ss_cold 1.132, ff_hot 1.208 | met (stretch) |
 | supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
-| function_typ | at most 1 LSB | 0.05354 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.1019 LSB, ff_hot | tt 0.05126, ss_cold 0.03569, ss_hot 0.07399 | met |
-| tapbuf_phase_margin | at least 45 deg | 72.69 deg, ff_hot | tt 86.45, ss_cold 95.44, ss_hot 87.72 | met |
-| outamp_phase_margin | at least 45 deg | 71.40 deg, ff_hot | tt 80.80, ss_cold 89.94, ss_hot 82.85 | met |
+| function_typ | at most 1 LSB | 0.0518 LSB, tt | (tt only) | met |
+| function_corners | at most 1 LSB | 0.1067 LSB, ff_hot | tt 0.0508, ss_cold 0.0356, ss_hot 0.0741 | met |
+| tapbuf_phase_margin | at least 45 deg | 58.55 deg, ff_hot | tt 69.32, ss_cold 80.16, ss_hot 72.60 | met |
+| outamp_phase_margin | at least 45 deg | 70.08 deg, ff_hot | tt 79.23, ss_cold 88.05, ss_hot 80.88 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2299 V, ff_hot | tt 0.2146, ss_cold 0.2193, ss_hot 0.2253 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2360 V, ff_hot | tt 0.2332, ss_cold 0.2285, ss_hot 0.2331 | met |
 | logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
 | logic_reset_unknowns | 0 | 0 | (RTL) | met |
-| flow_violations | 0 | 0 | CI-10: 0 | met |
-| flow_setup_slack | at least 0 ns | 0.9248 ns, ss_100C_1v60 | CI-10: 0.8805 ns | met |
-| flow_hold_slack | at least 0 ns | 0.2877 ns, ff_n40C_1v95 | CI-10: 0.2837 ns | met |
-| flow_period | at most 20 ns | 20 ns | CI-10: 20 ns | met |
+| flow_violations | 0 | 0 | | met |
+| flow_setup_slack | at least 0 ns | 0.9248 ns, ss_100C_1v60 | | met |
+| flow_hold_slack | at least 0 ns | 0.2877 ns, ff_n40C_1v95 | | met |
+| flow_period | at most 20 ns | 20 ns | | met |
 
 Model rows with five samples read seeds 1 to 5 at each corner; the yield
-reads seeds 1 to 20 at tt. The stretch row inl_trimmed_stretch is missed on
-seeds 1 and 5 at each of ss_cold (0.730 and 0.783 LSB), ss_hot (0.581 and
-0.649 LSB) and ff_hot (0.706 and 0.724 LSB). Each miss follows the drift of
-the tap buffers' offset difference between 27 C, 1.8 V, where the knots are
-found, and the corner's conditions, which reaches 0.35 mV (0.7 LSB of
-zigzag that held knots cannot remove). The fix, a tap buffer whose offset
-difference and its drift are smaller, is planned with design-review
-findings 29 and 33 and redraws the core, and has not been attempted yet. A
-stretch row gates nothing, so the miss stands in `signoff/pending` under a
-key of the project's own. The flow prints the logic's power at 50 MHz beside
-supply_current, on the host's digital supply with the inputs toggling once
-in ten cycles: 3312 uW in CI-12 (3253 uW in CI-10). Run F-1, `bash
-flow/run.sh` on the work tree of commit e197caa, took 8.1 minutes on 4
-threads (19.5 CPU-minutes) and gave CI-12's figures, as did two earlier runs
-of the same settings on 2 threads.
+reads seeds 1 to 20 at tt. The tap buffers were enlarged from a budget by
+device (`doc/offset_budget.rst`, run OB-1), which set their offset
+difference at 0.87 mV sigma and found the drift of that difference in the
+PMOS mirror and the folded sinks. A margin row is added only once a second
+draw of samples holds it as well, since a 20-seed sigma has a standard
+error of about 16 % and every redraw moves the draw. The second draws were
+`signoff sim signoff/crudac.toml BENCH --seed 2` on the work tree of commit
+1ef9cfb, whose cells and layout are those of CI-15: buffer_offset over
+seeds 20001 to 20020 (run SD-1) and the model bench over parts 20001 to
+20005 at ss_cold, ss_hot and ff_hot (run SD-2). Their figures are below,
+beside CI-15's.
+
+| figure | CI-15 (seeds 1 to 20, parts 1 to 5) | second draw |
+|---|---|---|
+| buffer_offset sigma | 0.960 to 1.012 mV | 0.814 to 0.888 mV (SD-1) |
+| largest drift of the offset difference, 27 C, 1.8 V to the corner | 0.073 mV, ss_cold | 0.169 mV, ss_cold part 20003 (SD-2) |
+| held INL at the corners | 0.325 LSB, ss_cold | 0.424 LSB, ff_hot part 20003 (SD-2) |
+| dnl_kept | 0.096 LSB | 0.131 LSB, ss_cold part 20005 (SD-2) |
+
+buffer_offset_margin holds on both draws and is a row. The drift of the
+offset difference stays within 0.15 mV on every part of CI-15 (0.073 mV at
+ss_cold, 0.057 mV at ss_hot, 0.068 mV at ff_hot), but part 20003 of the
+second draw drifts by 0.169 mV at ss_cold (0.129 and 0.157 mV at ss_hot and
+ff_hot), so that row is not added and stands in `signoff/pending` with its
+figures and attempts (crudac failures 2.8 to 2.14). The flow prints the
+logic's power at 50 MHz beside supply_current, on the host's digital supply
+with the inputs toggling once in ten cycles: 3312 uW in CI-15.
 
 All four planted faults are caught in the same runs: R_vi drawn as 32 units
 fails cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
-dnl_kept_msb (a DNL growth of 7.7 LSB, with the trim reporting a 46 uV step
-and carrying on), the interpolation shifted by 4 fails logic_failures, and
-tap 7 wired to the even bus fails the core's LVS. The core passes Magic's
-and KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF
-PASS core).
+dnl_kept_msb, the interpolation shifted by 4 fails logic_failures, and tap
+7 wired to the even bus fails the core's LVS. The core passes Magic's and
+KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF PASS
+core).
 
-The trimmed INL of the 20 seeds at tt in run CI-12 is given below, in LSB at
+The trimmed INL of the 20 seeds at tt in run CI-15 is given below, in LSB at
 27 C and 1.8 V (model).
 
 | seeds | trimmed INL |
 |---|---|
-| 1 to 5 | 0.128, 0.095, 0.113, 0.125, 0.134 |
-| 6 to 10 | 0.119, 0.122, 0.135, 0.121, 0.126 |
-| 11 to 15 | 0.120, 0.123, 0.125, 0.134, 0.152 |
-| 16 to 20 | 0.121, 0.118, 0.111, 0.131, 0.152 |
+| 1 to 5 | 0.121, 0.130, 0.117, 0.117, 0.123 |
+| 6 to 10 | 0.126, 0.128, 0.111, 0.129, 0.128 |
+| 11 to 15 | 0.129, 0.124, 0.123, 0.119, 0.134 |
+| 16 to 20 | 0.120, 0.116, 0.133, 0.125, 0.127 |
 
 The untrimmed linearity of one part also comes from the part deck through
 `make mc`. Run MC-3 (`make mc SEEDS=20 CORES=5` on a clean clone of commit
-8e4d488, before the cal-DAC moved to one unit pair a bit) gave an untrimmed
-end-point INL of 3.09 LSB mean and 7.63 LSB largest over 20 seeds at tt, and
-DNL of 0.245 LSB at most (`doc/mc_inl.png`). The datasheet,
-`doc/datasheet.rst`, carries every row with its least, typical and greatest
-figure and the plots.
+8e4d488, before the cal-DAC moved to one unit pair a bit and before the tap
+buffers were enlarged) gave an untrimmed end-point INL of 3.09 LSB mean and
+7.63 LSB largest over 20 seeds at tt, and DNL of 0.245 LSB at most
+(`doc/mc_inl.png`); it was not run again on the enlarged buffers. The
+datasheet, `doc/datasheet.rst`, carries every row with its least, typical
+and greatest figure and the plots.
 
 ## 3. Model and trim
 
@@ -232,27 +242,34 @@ The Python packages are numpy, scipy, pytest and matplotlib, installed from
 PyPI by `.ci/run`.
 
 `.ci/run` prints a time stamp at each serial step and runs both
-configurations at once. Run CI-12 took 1657 s on 8 cores: the system and
-Python packages took 8 s, the build 20 s, and `make test` the rest (the
-Python tests 10 s, the core's configuration 2 minutes beside the whole
-circuit's, whose spec check took 1404 s and its faults 210 s). The
-CPU-minutes of each bench in that run, taken from the time between each
-run's command or deck file and its log (one thread a run, the flow up to
-four), are listed below.
+configurations at once. Run CI-15 took 2301 s on 8 cores, with run X-7
+(`make crossed` on three cores) beside it for its first 32 minutes: the
+system and Python packages took 8 s, the build 15 s, and `make test` the
+rest (the Python tests 8 s, the core's configuration about 2 minutes beside
+the whole circuit's, whose spec check took 1939 s and its faults 329 s). Its
+user and system time was 179.9 CPU-minutes. The minutes of each bench in
+that run, taken from the time between each run's command or deck file and
+its log (one thread a run, the flow up to four), are listed below; they
+are wall minutes, so the contention with X-7 inflates them.
 
-| bench | runs | CPU-minutes |
+| bench | runs | minutes |
 |---|---|---|
-| model (35 parts) | 35 | 83.4 |
-| flow | 1 | 9.2 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
-| buffer_offset | 80 | 11.7 |
-| step | 4 | 7.9 |
-| fault_cal_msb (model, 2 parts) | 2 | 6.8 |
-| core_offset (core configuration) | 20 | 6.3 |
-| powerup | 4 | 5.4 |
-| typ | 1 | 4.8 |
-| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 6.9 |
-| cal_step and rvi_32_units | 8 | 1.2 |
-| supply, logic and fault_shift4 | 3 | 0.7 |
+| model (35 parts) | 35 | 126.1 |
+| buffer_offset (both of its rows) | 80 | 26.8 |
+| step | 4 | 12.1 |
+| fault_cal_msb (model, 2 parts) | 2 | 10.7 |
+| flow | 1 | 9.1 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
+| core_offset (core configuration) | 20 | 8.2 |
+| powerup | 4 | 7.3 |
+| typ | 1 | 6.6 |
+| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 15.1 |
+| cal_step and rvi_32_units | 8 | 1.5 |
+| supply, logic and fault_shift4 | 3 | 1.0 |
+
+The new row buffer_offset_margin reads the runs of buffer_offset_sigma and
+adds no simulation. `make offset-budget` (run OB-1, `CORES=6`) took 10.6
+minutes and 51.9 CPU-minutes, and `make crossed` (run X-7) 70.0
+CPU-minutes; neither runs in CI.
 
 ## 7. Files
 
