@@ -476,6 +476,14 @@ crudac failures
    and the drawing stops when the generator returns a cell name it has
    already given for other sizes.
 
+6.14 No room for the sinks' dummies
+   A dummy finger at each end of the two sink rows, at the sinks' own 20 um
+   channel, would widen each buffer by about 21 um and the core from
+   44,019 to about 47,900 um2, past its 45,000 um2. The mirror row has a
+   dummy finger at each end, every terminal on vdd, and the sink rows have
+   none; sinks of L 16 um would leave room for them at about a quarter more
+   drift from the sinks (crudac failures 2.10).
+
 7. Logic flow
 =============
 

@@ -348,6 +348,8 @@ proc tapbuf_draw {} {
         set mirror_nf [expr {$xp6_nf + $xp7_nf}]
         set mirror [device sky130_fd_pr__pfet_01v8 w $mirror_w l $mirror_l nf $mirror_nf \
             guard 0 botc 0 viagate 0]
+        set mirror_dummy [device sky130_fd_pr__pfet_01v8 w $mirror_w l $mirror_l nf 1 \
+            guard 0 botc 0 viagate 0]
 
         set sink_low [device sky130_fd_pr__nfet_01v8 w $sink_w l $sink_l nf $xn2_nf \
             guard 0 botc 0 viagate 0]
@@ -685,13 +687,30 @@ proc tapbuf_draw {} {
         gate_bar [lindex [gates $x0 $bias_l 1] 0] $stub [expr {$y1 + 0.32}] $stub
         strap ib $stub [expr {$y1 + 0.32}] [dict get $down_tracks ib]
 
-        lassign [place_mos $mirror [expr {$x1 + 1.74}] $pmos_y] x0 y0 x1 y1
+        # mirror between two dummy fingers, every terminal of a dummy on vdd
+        lassign [place_mos $mirror_dummy [expr {$x1 + 1.74}] $pmos_y] x0 y0 x1 y1
+        foreach x [strips $x0 $mirror_l 1] {
+            strap vdd $x $y1 $top
+        }
+        set stub [expr {$x0 - 0.6}]
+        gate_bar $stub [lindex [gates $x0 $mirror_l 1] 0] [expr {$y1 + 0.32}] $stub
+        strap vdd $stub [expr {$y1 + 0.32}] $top
+
+        lassign [place_mos $mirror [expr {$x1 + 1.5}] $pmos_y] x0 y0 x1 y1
         route_row [strips $x0 $mirror_l $mirror_nf] $y0 $y1 [alternate o1 mb $mirror_nf] \
             vdd $top $down_tracks
         set stub [expr {$x0 - 0.6}]
         gate_bar $stub [lindex [gates $x0 $mirror_l $mirror_nf] end] [expr {$y1 + 0.32}] $stub
         strap mb $stub [expr {$y1 + 0.32}] [dict get $down_tracks mb]
-        set pmos_right $x1
+
+        lassign [place_mos $mirror_dummy [expr {$x1 + 1.5}] $pmos_y] x0 y0 x1 y1
+        foreach x [strips $x0 $mirror_l 1] {
+            strap vdd $x $y1 $top
+        }
+        set stub [expr {$x1 + 0.6}]
+        gate_bar [lindex [gates $x0 $mirror_l 1] 0] $stub [expr {$y1 + 0.32}] $stub
+        strap vdd $stub [expr {$y1 + 0.32}] $top
+        set pmos_right [expr {$stub + 0.2}]
 
         # --------------------------------------------------------------------------
         # Outline, rails and taps

@@ -186,8 +186,11 @@ L 0.2 um, 100 fingers a side) is a common-centroid array (ABBA in two
 mirrored rows, a dummy at each row end). The folded sinks (W 24.8 um,
 L 20 um) sit in two rows with their drains alternating between the two
 sides, the PMOS mirror (W 80 um, L 4 um) interleaves its two halves finger
-by finger, and the cascodes XN4 are split about XN5. The tall mirror row has
-a second well tap under it for the latch-up distance. The string units are
+by finger between two dummy fingers tied to vdd, and the cascodes XN4 are
+split about XN5. The tall mirror row has a second well tap under it for the
+latch-up distance. The sink rows have no dummy fingers at their ends, since
+each dummy of their 20 um channel would widen both buffers by about 21 um
+and the core past its 45,000 um2. The string units are
 the kit's 5.73 um res_high_po of L 27.76 um (1645 ohm), the nearest width
 that the kit draws to the first-cut 4 um unit, at the same resistance.
 
