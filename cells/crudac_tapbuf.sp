@@ -51,6 +51,6 @@ XP8    out     ib      vdd     vdd     sky130_fd_pr__pfet_01v8 w=40    l=1    nf
 * compensation
 * zero near the unity-gain frequency, low enough in ohms that ss, -40 C and high resistors keep it there
 XR0    o1      rz      vss     sky130_fd_pr__res_high_po w=1    l=45
-* 40 um square, for 60 deg at ff, 105 C with the larger pair and mirror
+* 40 um square, so ff, 105 C keeps about 60 deg with the larger pair and mirror
 XC0    rz      out     sky130_fd_pr__cap_mim_m3_1 w=40   l=40
 .ends crudac_tapbuf
