@@ -143,6 +143,12 @@ a crossing.
    vtoi_loop       gain_margin_db                      15.895             11.71            13.079            17.757            12.032            17.724
    vtoi_loop       phase_margin_deg                    76.647            68.612            71.375            79.521            69.019            79.497
 
+Runs C-4 and X-7 came before the mirror rows' dummy fingers (commit
+0e0960f). The dummies carry no current, but they add devices to the
+extracted core and so move the mismatch draw: buffer_offset reads 0.892 to
+0.925 mV at the locked corners on the later draw (run CI-16) against 0.960
+to 1.012 mV here.
+
 Runs X-1 to X-6 (crudac failures 5.9, 5.10 and 4.13 to 4.14) were made on
 the earlier tap buffers and cal-DAC cells, and their figures no longer
 stand for the design.

@@ -149,8 +149,13 @@ crudac failures
    L 0.25 um (0.046 mV). At ss_cold the drift is set by the mirror and the
    sinks, whose referral factors rise about 25 % and 16 % from 27 C to
    -40 C, since the pair's gm rises only about 6 %, and by the tail's
-   0.22 V of V_SD at the top tap. The drift row of 0.15 mV holds on the
-   first draw only and is not added; it stands in signoff/pending.
+   0.22 V of V_SD at the top tap. The drift row of 0.15 mV was not added on
+   that layout. The mirror's dummy fingers (6.14) then moved every draw, and
+   on the final layout both draws held it: at most 0.106 mV over the 15
+   corner parts of run CI-16 and 0.081 mV over the 15 of the second draw
+   (run SD-4), so the row ``offset_drift`` was added. Its margin is about
+   two sigma of the part-to-part spread, so a later redraw can miss it on
+   one part.
 
 3. Cal path
 ===========

@@ -53,12 +53,12 @@ up, on a fast or a slow supply ramp, at every locked corner.
 
 Every row of the locked limits and the project's own rows are listed below
 with their worst figure and corner, the figures at the other corners, and
-their status. The figures come from run CI-15, `.ci/run` on a clean clone of
-commit d856d2c with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
+their status. The figures come from run CI-16, `.ci/run` on a clean clone of
+commit 34193f4 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
 and are taken from its `spec/values.csv` files. Corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and ff_hot (1.9 V,
 105 C). The drawn core (coarse string, tap switches and both tap buffers)
-is extracted from its layout in every transistor and model row, and the
+is extracted from its layout in every row whose bench simulates it, and the
 other blocks are simulated from their schematics with estimated wire loads,
 which signoff reports as a schematic netlist. Model rows come from the
 Verilog-A model built from each part's own transistor readings (section 3).
@@ -67,26 +67,27 @@ The crossed corners are in `doc/corners.rst`.
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
 | inl_trimmed_yield | at least 0.9 | 1.0 (20 of 20 seeds within 0.75 LSB), tt | (tt only) | met |
-| inl_trimmed | at most 1.5 LSB | 0.325 LSB, ss_cold seed 4 | tt 0.130, ss_hot 0.244, ff_hot 0.297 | met |
-| inl_trimmed_stretch | at most 0.5 LSB | 0.325 LSB, ss_cold seed 4 | tt 0.130, ss_hot 0.244, ff_hot 0.297 | met (stretch) |
-| inl_untrimmed | reported | 4.363 LSB, ss_cold | tt 4.283, ss_hot 4.162, ff_hot 4.237 | reported |
-| dnl_kept | at most 0.15 LSB | 0.0961 LSB, ff_hot | tt 0.0909, ss_cold 0.0852, ss_hot 0.0943 | met |
-| model_agreement | at most 0.2 LSB | 0.105 LSB, ff_hot | tt 0.063, ss_cold 0.072, ss_hot 0.084 | met |
-| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0628 LSB, tt | (tt only) | met |
-| dnl_kept_msb (project row) | at most 0.15 LSB | 0.0909 LSB, tt | (tt only, seeds 1 and 2) | met |
-| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.012 mV, ss_cold | tt 0.986, ss_hot 0.968, ff_hot 0.960 | met |
-| buffer_offset_margin (project row) | sigma at most 1.4 mV, 20 seeds | 1.012 mV, ss_cold | tt 0.986, ss_hot 0.968, ff_hot 0.960 | met |
-| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.986 mV, tt | (tt only) | met |
+| inl_trimmed | at most 1.5 LSB | 0.273 LSB, ss_cold seed 2 | tt 0.127, ss_hot 0.216, ff_hot 0.257 | met |
+| inl_trimmed_stretch | at most 0.5 LSB | 0.273 LSB, ss_cold seed 2 | tt 0.127, ss_hot 0.216, ff_hot 0.257 | met (stretch) |
+| inl_untrimmed | reported | 3.264 LSB, ss_cold | tt 3.166, ss_hot 3.081, ff_hot 2.998 | reported |
+| dnl_kept | at most 0.15 LSB | 0.1163 LSB, ff_hot | tt 0.1105, ss_cold 0.1112, ss_hot 0.1118 | met |
+| model_agreement | at most 0.2 LSB | 0.116 LSB, ff_hot | tt 0.067, ss_cold 0.080, ss_hot 0.090 | met |
+| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0662 LSB, tt | (tt only) | met |
+| dnl_kept_msb (project row) | at most 0.15 LSB | 0.1105 LSB, tt | (tt only, seeds 1 and 2) | met |
+| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.925 mV, ss_cold | tt 0.909, ss_hot 0.906, ff_hot 0.892 | met |
+| buffer_offset_margin (project row) | sigma at most 1.4 mV, 20 seeds | 0.925 mV, ss_cold | tt 0.909, ss_hot 0.906, ff_hot 0.892 | met |
+| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.909 mV, tt | (tt only) | met |
 | cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
-| settling | at most 4 us | 1.369 us, ss_hot | tt 1.238, ss_cold 1.132, ff_hot 1.208 | met |
-| settling_stretch | at most 2 us | 1.369 us, ss_hot | tt 1.238, ss_cold 1.132, ff_hot 1.208 | met (stretch) |
+| settling | at most 4 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.209 | met |
+| settling_stretch | at most 2 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.209 | met (stretch) |
 | supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
 | function_typ | at most 1 LSB | 0.0518 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.1067 LSB, ff_hot | tt 0.0508, ss_cold 0.0356, ss_hot 0.0741 | met |
-| tapbuf_phase_margin | at least 45 deg | 58.55 deg, ff_hot | tt 69.32, ss_cold 80.16, ss_hot 72.60 | met |
-| outamp_phase_margin | at least 45 deg | 70.08 deg, ff_hot | tt 79.23, ss_cold 88.05, ss_hot 80.88 | met |
+| function_corners | at most 1 LSB | 0.1067 LSB, ff_hot | tt 0.0508, ss_cold 0.0357, ss_hot 0.0741 | met |
+| tapbuf_phase_margin | at least 45 deg | 58.51 deg, ff_hot | tt 69.28, ss_cold 80.12, ss_hot 72.57 | met |
+| outamp_phase_margin | at least 45 deg | 70.08 deg, ff_hot | tt 79.23, ss_cold 88.05, ss_hot 80.87 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2360 V, ff_hot | tt 0.2332, ss_cold 0.2285, ss_hot 0.2331 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2346 V, ff_hot | tt 0.2332, ss_cold 0.2288, ss_hot 0.2343 | met |
+| offset_drift (project row) | -0.15 to 0.15 mV, every part | -0.106 mV, ss_cold seed 2 | ss_hot 0.063, ff_hot 0.082 | met (CI-16's model parts; the row was added after CI-16) |
 | logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
 | logic_reset_unknowns | 0 | 0 | (RTL) | met |
 | flow_violations | 0 | 0 | | met |
@@ -100,28 +101,31 @@ device (`doc/offset_budget.rst`, run OB-1), which set their offset
 difference at 0.87 mV sigma and found the drift of that difference in the
 PMOS mirror and the folded sinks. A margin row is added only once a second
 draw of samples holds it as well, since a 20-seed sigma has a standard
-error of about 16 % and every redraw moves the draw. The second draws were
+error of about 16 % and every redraw moves the draw. The second draws are
 `signoff sim signoff/crudac.toml BENCH --seed 2` on the work tree of commit
-1ef9cfb, whose cells and layout are those of CI-15: buffer_offset over
-seeds 20001 to 20020 (run SD-1) and the model bench over parts 20001 to
-20005 at ss_cold, ss_hot and ff_hot (run SD-2). Their figures are below,
-beside CI-15's.
+34193f4: buffer_offset over seeds 20001 to 20020 (run SD-3) and the model
+bench over parts 20001 to 20005 at ss_cold, ss_hot and ff_hot (run SD-4).
+Runs SD-1 and SD-2 were the same commands on commit 1ef9cfb, before the
+mirror's dummy fingers moved every draw. Their figures are below, beside
+CI-16's.
 
-| figure | CI-15 (seeds 1 to 20, parts 1 to 5) | second draw |
-|---|---|---|
-| buffer_offset sigma | 0.960 to 1.012 mV | 0.814 to 0.888 mV (SD-1) |
-| largest drift of the offset difference, 27 C, 1.8 V to the corner | 0.073 mV, ss_cold | 0.169 mV, ss_cold part 20003 (SD-2) |
-| held INL at the corners | 0.325 LSB, ss_cold | 0.424 LSB, ff_hot part 20003 (SD-2) |
-| dnl_kept | 0.096 LSB | 0.131 LSB, ss_cold part 20005 (SD-2) |
+| figure | CI-16 (seeds 1 to 20, parts 1 to 5) | second draw, SD-3 and SD-4 | SD-1 and SD-2, before the dummies |
+|---|---|---|---|
+| buffer_offset sigma | 0.892 to 0.925 mV | 0.907 to 0.954 mV | 0.814 to 0.888 mV |
+| largest drift of the offset difference, 27 C, 1.8 V to the corner | 0.106 mV, ss_cold part 2 | 0.081 mV, ss_cold part 20005 | 0.169 mV, ss_cold part 20003 |
+| held INL at the corners | 0.273 LSB, ss_cold | 0.301 LSB, ss_cold | 0.424 LSB, ff_hot |
+| dnl_kept | 0.116 LSB, ff_hot | 0.109 LSB, ff_hot | 0.131 LSB, ss_cold |
 
-buffer_offset_margin holds on both draws and is a row. The drift of the
-offset difference stays within 0.15 mV on every part of CI-15 (0.073 mV at
-ss_cold, 0.057 mV at ss_hot, 0.068 mV at ff_hot), but part 20003 of the
-second draw drifts by 0.169 mV at ss_cold (0.129 and 0.157 mV at ss_hot and
-ff_hot), so that row is not added and stands in `signoff/pending` with its
-figures and attempts (crudac failures 2.8 to 2.14). The flow prints the
-logic's power at 50 MHz beside supply_current, on the host's digital supply
-with the inputs toggling once in ten cycles: 3312 uW in CI-15.
+buffer_offset_margin and offset_drift (the drift row, at most 0.15 mV on
+every part at ss_cold, ss_hot and ff_hot) hold on both draws of the final
+layout and are rows. The drift row was held back after SD-2, whose part
+20003 drifted by 0.169 mV at ss_cold (0.129 and 0.157 mV at ss_hot and
+ff_hot); its margin is about two sigma of the part-to-part spread, so a
+later redraw can miss it on one part (crudac failures 2.14).
+
+The flow prints the logic's power at 50 MHz beside supply_current, on the
+host's digital supply with the inputs toggling once in ten cycles: 3312 uW
+in CI-16.
 
 All four planted faults are caught in the same runs: R_vi drawn as 32 units
 fails cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
@@ -130,15 +134,15 @@ dnl_kept_msb, the interpolation shifted by 4 fails logic_failures, and tap
 KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF PASS
 core).
 
-The trimmed INL of the 20 seeds at tt in run CI-15 is given below, in LSB at
+The trimmed INL of the 20 seeds at tt in run CI-16 is given below, in LSB at
 27 C and 1.8 V (model).
 
 | seeds | trimmed INL |
 |---|---|
-| 1 to 5 | 0.121, 0.130, 0.117, 0.117, 0.123 |
-| 6 to 10 | 0.126, 0.128, 0.111, 0.129, 0.128 |
-| 11 to 15 | 0.129, 0.124, 0.123, 0.119, 0.134 |
-| 16 to 20 | 0.120, 0.116, 0.133, 0.125, 0.127 |
+| 1 to 5 | 0.124, 0.127, 0.124, 0.108, 0.122 |
+| 6 to 10 | 0.111, 0.126, 0.124, 0.122, 0.132 |
+| 11 to 15 | 0.135, 0.126, 0.134, 0.124, 0.129 |
+| 16 to 20 | 0.122, 0.119, 0.144, 0.128, 0.144 |
 
 The untrimmed linearity of one part also comes from the part deck through
 `make mc`. Run MC-3 (`make mc SEEDS=20 CORES=5` on a clean clone of commit
@@ -198,7 +202,7 @@ that the kit draws to the first-cut 4 um unit, at the same resistance.
 
 The picture is drawn from the built GDS by `doc/plot_layout.py`
 (`make layout-png`). The core measures 44019 um2 by signoff's area figure
-(run CI-15), against 30951 um2 before the tap buffers were enlarged.
+(run CI-16), against 30951 um2 before the tap buffers were enlarged.
 
 ## 5. Use
 
@@ -245,29 +249,31 @@ The Python packages are numpy, scipy, pytest and matplotlib, installed from
 PyPI by `.ci/run`.
 
 `.ci/run` prints a time stamp at each serial step and runs both
-configurations at once. Run CI-15 took 2301 s on 8 cores, with run X-7
-(`make crossed` on three cores) beside it for its first 32 minutes: the
-system and Python packages took 8 s, the build 15 s, and `make test` the
-rest (the Python tests 8 s, the core's configuration about 2 minutes beside
-the whole circuit's, whose spec check took 1939 s and its faults 329 s). Its
-user and system time was 179.9 CPU-minutes. The minutes of each bench in
-that run, taken from the time between each run's command or deck file and
-its log (one thread a run, the flow up to four), are listed below; they
-are wall minutes, so the contention with X-7 inflates them.
+configurations at once. Run CI-16 took 1728 s on 8 cores with nothing
+beside it: the system and Python packages took 6 s, the build 14 s, and
+`make test` the rest (the Python tests 8 s, the core's configuration about
+2 minutes beside the whole circuit's, whose spec check took 1419 s and its
+faults 279 s). Its user and system time was 167.6 CPU-minutes. The minutes
+of each bench in that run, taken from the time between each run's command
+or deck file and its log (one thread a run, the flow up to four), are
+listed below. They are wall minutes of runs that share the machine, so
+they add up to more than the run's CPU time. Run CI-15 (commit d856d2c,
+before the mirror's dummy fingers) took 2301 s and 179.9 CPU-minutes with
+run X-7 beside it.
 
 | bench | runs | minutes |
 |---|---|---|
-| model (35 parts) | 35 | 126.1 |
-| buffer_offset (both of its rows) | 80 | 26.8 |
-| step | 4 | 12.1 |
-| fault_cal_msb (model, 2 parts) | 2 | 10.7 |
-| flow | 1 | 9.1 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
-| core_offset (core configuration) | 20 | 8.2 |
-| powerup | 4 | 7.3 |
-| typ | 1 | 6.6 |
-| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 15.1 |
-| cal_step and rvi_32_units | 8 | 1.5 |
-| supply, logic and fault_shift4 | 3 | 1.0 |
+| model (35 parts) | 35 | 90.5 |
+| buffer_offset (both of its rows) | 80 | 15.9 |
+| step | 4 | 9.7 |
+| fault_cal_msb (model, 2 parts) | 2 | 8.6 |
+| core_offset (core configuration) | 20 | 7.9 |
+| flow | 1 | 7.3 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
+| powerup | 4 | 5.8 |
+| typ | 1 | 5.4 |
+| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 11.1 |
+| cal_step and rvi_32_units | 8 | 1.2 |
+| supply, logic and fault_shift4 | 3 | 0.9 |
 
 The new row buffer_offset_margin reads the runs of buffer_offset_sigma and
 adds no simulation. `make offset-budget` (run OB-1, `CORES=6`) took 10.6
