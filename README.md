@@ -55,7 +55,10 @@ Every row of the locked limits and the project's own rows are listed below
 with their worst figure and corner, the figures at the other corners, and
 their status. The figures come from run CI-16, `.ci/run` on a clean clone of
 commit 34193f4 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
-and are taken from its `spec/values.csv` files. Corners are tt (1.8 V,
+and are taken from its `spec/values.csv` files. Run CI-17, on a clean clone
+of commit d67d318, which adds the row offset_drift, gave the same figures in
+every other row and SIGNOFF PASS on both configurations; the datasheet is
+written from it. Corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and ff_hot (1.9 V,
 105 C). The drawn core (coarse string, tap switches and both tap buffers)
 is extracted from its layout in every row whose bench simulates it, and the
@@ -87,7 +90,7 @@ The crossed corners are in `doc/corners.rst`.
 | outamp_phase_margin | at least 45 deg | 70.08 deg, ff_hot | tt 79.23, ss_cold 88.05, ss_hot 80.87 | met |
 | vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
 | powerup_peak (project row) | at most 0.25 V | 0.2346 V, ff_hot | tt 0.2332, ss_cold 0.2288, ss_hot 0.2343 | met |
-| offset_drift (project row) | -0.15 to 0.15 mV, every part | -0.106 mV, ss_cold seed 2 | ss_hot 0.063, ff_hot 0.082 | met (CI-16's model parts; the row was added after CI-16) |
+| offset_drift (project row) | -0.15 to 0.15 mV, every part | -0.106 mV, ss_cold seed 2 (CI-17) | ss_hot 0.063, ff_hot 0.082 (CI-17) | met |
 | logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
 | logic_reset_unknowns | 0 | 0 | (RTL) | met |
 | flow_violations | 0 | 0 | | met |
@@ -257,7 +260,10 @@ faults 279 s). Its user and system time was 167.6 CPU-minutes. The minutes
 of each bench in that run, taken from the time between each run's command
 or deck file and its log (one thread a run, the flow up to four), are
 listed below. They are wall minutes of runs that share the machine, so
-they add up to more than the run's CPU time. Run CI-15 (commit d856d2c,
+they add up to more than the run's CPU time. Run CI-17 ran the same
+simulations and took 2081 s and 199.4 CPU-minutes, with each bench 10 to
+40 % slower on an otherwise idle machine, so the CPU time of one run varies
+by about a fifth from run to run. Run CI-15 (commit d856d2c,
 before the mirror's dummy fingers) took 2301 s and 179.9 CPU-minutes with
 run X-7 beside it.
 
