@@ -170,9 +170,15 @@ def _probe(device, quantity):
     return f"@m.{device['name'].lower()}.m{model}[{quantity}]"
 
 
+def _read_offset(lines, label):
+    """An operating point and its offset, echoed under label."""
+    lines += ["op", "let offset = v(out) - v(in)",
+              f'echo "@@ {label} $&offset" >> readings.txt']
+
+
 def _read_op(lines, label, devices):
     """Echo the offset, and every device's drain current, V_DS and V_DSsat."""
-    lines += ["op", "let offset = v(out) - v(in)", f'echo "@@ {label} offset $&offset" >> readings.txt']
+    _read_offset(lines, f"{label} offset")
     for device in devices:
         key = device["name"].lower()
         for quantity in ("id", "vds", "vdsat"):
@@ -201,17 +207,13 @@ def budget_deck(header, netlist, devices, corner_vdd, trip_v, currents):
                 continue
             for device in devices:
                 key = device["name"].lower()
-                for sign, name in ((1, "plus"), (-1, "minus")):
-                    lines += [f"alter vg_{key} dc = {sign * THRESHOLD_STEP_V}", "op",
-                              "let offset = v(out) - v(in)",
-                              f'echo "@@ {tag} vt_{name} {key} $&offset" >> readings.txt']
-                lines.append(f"alter vg_{key} dc = 0")
                 amps = abs(currents[(tag, key)])
-                for sign, name in ((1, "plus"), (-1, "minus")):
-                    lines += [f"alter ic_{key} dc = {sign * CURRENT_STEP * amps:.6e}", "op",
-                              "let offset = v(out) - v(in)",
-                              f'echo "@@ {tag} beta_{name} {key} $&offset" >> readings.txt']
-                lines.append(f"alter ic_{key} dc = 0")
+                for source, shift, kind in ((f"vg_{key}", THRESHOLD_STEP_V, "vt"),
+                                            (f"ic_{key}", CURRENT_STEP * amps, "beta")):
+                    for sign, name in ((1, "plus"), (-1, "minus")):
+                        lines.append(f"alter {source} dc = {sign * shift:.6e}")
+                        _read_offset(lines, f"{tag} {kind}_{name} {key}")
+                    lines.append(f"alter {source} dc = 0")
     if trip_v is not None and currents is not None:
         for label, temp, _ in conditions(corner_vdd)[1:]:
             lines += [f"option temp={temp}", f"alter vvdd dc = {trip_v}"]

@@ -13,14 +13,16 @@ Every file must be there, or the script exits 1 naming it.
 """
 
 import argparse
-import csv
 import json
 import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet import DatasheetError, need, rst_table  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
+from datasheet import DatasheetError, corner_of, need, rst_table, values  # noqa: E402
+from offset_budget import read_devices  # noqa: E402
 
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSSED = ["x_ss_cold_low", "x_ff_hot_lv_low", "x_ff_hot_lv_high", "x_fs_cold", "x_sf_hot",
@@ -43,11 +45,8 @@ def budget(folder, corner):
 
 def measured(folder):
     """Sigma of buffer_offset.diff_mv at each corner, in mV, from values.csv."""
-    found = {}
-    with open(need(Path(folder) / "spec" / "values.csv"), newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == "buffer_offset_sigma":
-                found[entry["where"].split(",")[0]] = float(entry["value"])
+    found = {corner_of(where): value
+             for where, value, _, _ in values(folder).get("buffer_offset_sigma", [])}
     missing = [corner for corner in LOCKED if corner not in found]
     if missing:
         raise BudgetDocError(f"{folder}: no buffer_offset_sigma at {', '.join(missing)}")
@@ -56,13 +55,7 @@ def measured(folder):
 
 def sizes(devices_file):
     """w and l of each device of the tap buffer."""
-    found = {}
-    for line in Path(devices_file).read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("X") and "_01v8" in line:
-            size = dict(word.split("=", 1) for word in words if "=" in word)
-            found[words[0]] = (float(size["w"]), float(size["l"]))
-    return found
+    return {device["name"]: (device["w"], device["l"]) for device in read_devices(devices_file)}
 
 
 # ------------------------------------------------------------------------------
@@ -211,8 +204,7 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--from", dest="folder", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--cell", default=str(Path(__file__).resolve().parents[1]
-                                              / "cells" / "crudac_tapbuf.sp"))
+    parser.add_argument("--cell", default=str(ROOT / "cells" / "crudac_tapbuf.sp"))
     args = parser.parse_args(argv[1:])
     folder = Path(args.folder)
     try:
