@@ -33,11 +33,14 @@ module cal_codes;
       .knot_addr (knot_addr),
       .knot_data (knot_data),
       .knot_we   (knot_we),
+      .pd        (1'b0),
+      .knot_re   (1'b0),
       .knot_rdata(knot_rdata),
       .tap_sel   (tap_sel),
       .fine_sel  (fine_sel),
       .fine_top  (fine_top),
-      .cal       (cal)
+      .cal       (cal),
+      .pd_out    ()
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;

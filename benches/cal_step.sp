@@ -30,8 +30,8 @@ rcal6   calall     cal6   1k
 rcal7   calall     cal7   1k
 
 * cal path
-xbias    ibias ib_e ib_o ib_out ib_vtoi vdd 0 crudac_bias
-xvtoi    vrefh vrefl ib_vtoi ical ihalf vdd 0 crudac_vtoi
+xbias    ibias 0 ref pd_n ib_e ib_o ib_out ib_vtoi vdd 0 crudac_bias
+xvtoi    vrefh vrefl ib_vtoi ical ihalf 0 pd_n busy vdd 0 crudac_vtoi
 xcaldac  cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 ical ihalf sum out vdd 0 crudac_caldac
 xout     tree sum out ib_out vdd vdd 0 crudac_outamp
 cload    out 0 {cload}

@@ -24,7 +24,7 @@ rsel   on_src on 100
 *==============================================================================
 * buffer E on tap 32, buffer O on tap 31
 *==============================================================================
-xbias ibias ib_e ib_o ib_out ib_vtoi vdd 0 crudac_bias
+xbias ibias 0 ref pd_n ib_e ib_o ib_out ib_vtoi vdd 0 crudac_bias
 xcore vrefh vrefl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on on

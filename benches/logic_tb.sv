@@ -17,7 +17,8 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   // Device under test
   // ----------------------------------------------------------------------------
-  logic        clk = 1'b0;
+  logic        clk       = 1'b0;
+  logic        clock_run = 1'b1;
   logic        rst_n;
   logic [9:0]  code;
   logic        code_load;
@@ -25,11 +26,14 @@ module logic_tb;
   logic [5:0]  knot_addr;
   logic [7:0]  knot_data;
   logic        knot_we;
+  logic        pd;
+  logic        knot_re;
   logic [7:0]  knot_rdata;
   logic [32:0] tap_sel;
   logic [4:0]  fine_sel;
   logic        fine_top;
   logic [7:0]  cal;
+  logic        pd_out;
 
   crudac_logic dut (
       .clk       (clk),
@@ -40,14 +44,18 @@ module logic_tb;
       .knot_addr (knot_addr),
       .knot_data (knot_data),
       .knot_we   (knot_we),
+      .pd        (pd),
+      .knot_re   (knot_re),
       .knot_rdata(knot_rdata),
       .tap_sel   (tap_sel),
       .fine_sel  (fine_sel),
       .fine_top  (fine_top),
-      .cal       (cal)
+      .cal       (cal),
+      .pd_out    (pd_out)
   );
 
-  always #(PERIOD_NS / 2) clk = ~clk;
+  // Clock, held low while clock_run is low
+  always #(PERIOD_NS / 2) clk = ~clk & clock_run;
 
   // Cycle watchdog
   initial begin
@@ -60,6 +68,7 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   int          model_held;
   int          model_knot [KNOTS];
+  logic [7:0]  model_read;
   logic [32:0] expect_tap;
   int          expect_fine;
   logic        expect_top;
@@ -71,6 +80,12 @@ module logic_tb;
     if (value >= 0)
       return value / 32;
     return -((-value + 31) / 32);
+  endfunction
+
+  function automatic logic [7:0] model_rdata(logic [5:0] address);
+    if (address < KNOTS)
+      return 8'(model_knot[address]);
+    return 8'd0;
   endfunction
 
   function automatic int model_cal(int code_value);
@@ -103,11 +118,13 @@ module logic_tb;
     model_held = 0;
     foreach (model_knot[i])
       model_knot[i] = 0;
+    model_read = 8'd0;
     model_decode(0);
   endtask
 
-  // Register update on one clock edge. The decode reads the knots before this
-  // edge's write, since a knot written on an update edge acts at the next one.
+  // Register update on one clock edge. The decode and the read-back see the
+  // knots before this edge's write, so a knot written on an update edge acts
+  // at the next update, and a read on a write edge returns the old value.
   task automatic model_edge();
     if (rst_n !== 1'b1) begin
       model_reset();
@@ -115,17 +132,13 @@ module logic_tb;
     end
     if (update)
       model_decode(code_load ? int'(code) : model_held);
+    if (knot_re)
+      model_read = model_rdata(knot_addr);
     if (code_load)
       model_held = int'(code);
     if (knot_we && knot_addr < KNOTS)
       model_knot[knot_addr] = int'($signed(knot_data));
   endtask
-
-  function automatic logic [7:0] model_rdata(logic [5:0] address);
-    if (address < KNOTS)
-      return 8'(model_knot[address]);
-    return 8'd0;
-  endfunction
 
   // ----------------------------------------------------------------------------
   // Checks
@@ -144,12 +157,24 @@ module logic_tb;
     end
   endtask
 
+  // The selects read low while pd is high, whatever the DAC register holds
   task automatic check_outputs();
-    check("tap_sel",    64'(tap_sel),    64'(expect_tap));
-    check("fine_sel",   64'(fine_sel),   64'($unsigned(5'(expect_fine))));
-    check("fine_top",   64'(fine_top),   64'(expect_top));
+    check("tap_sel",    64'(tap_sel),    pd ? 64'd0 : 64'(expect_tap));
+    check("fine_sel",   64'(fine_sel),   pd ? 64'd0 : 64'($unsigned(5'(expect_fine))));
+    check("fine_top",   64'(fine_top),   pd ? 64'd0 : 64'(expect_top));
     check("cal",        64'(cal),        64'($unsigned(8'(expect_cal))));
-    check("knot_rdata", 64'(knot_rdata), 64'(model_rdata(knot_addr)));
+    check("knot_rdata", 64'(knot_rdata), 64'(model_read));
+    check("pd_out",     64'(pd_out),     64'(pd));
+  endtask
+
+  function automatic logic [63:0] byte_value(int value);
+    return 64'($unsigned(8'(value)));
+  endfunction
+
+  task automatic check_selects_open();
+    check("tap_sel open",  64'(tap_sel),  64'd0);
+    check("fine_sel open", 64'(fine_sel), 64'd0);
+    check("fine_top open", 64'(fine_top), 64'd0);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -157,16 +182,45 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   // Inputs change on the falling edge and outputs are compared on the next
   // falling edge, half a period clear of the rising edge that samples them.
-  task automatic cycle(logic [9:0] code_value, logic load, logic move,
-                       logic [5:0] address, logic [7:0] data, logic write);
+  task automatic drive(logic [9:0] code_value, logic load, logic move,
+                       logic [5:0] address, logic [7:0] data, logic write, logic read);
     code      = code_value;
     code_load = load;
     update    = move;
     knot_addr = address;
     knot_data = data;
     knot_we   = write;
+    knot_re   = read;
+  endtask
+
+  task automatic cycle(logic [9:0] code_value, logic load, logic move,
+                       logic [5:0] address, logic [7:0] data, logic write,
+                       logic read = 1'b0);
+    drive(code_value, load, move, address, data, write, read);
     @(posedge clk);
     model_edge();
+    @(negedge clk);
+    check_outputs();
+  endtask
+
+  // Same cycle with pd set to power_down on the rising edge itself
+  task automatic cycle_pd_on_edge(logic power_down, logic [9:0] code_value, logic load,
+                                  logic move, logic [5:0] address, logic [7:0] data,
+                                  logic write, logic read);
+    drive(code_value, load, move, address, data, write, read);
+    @(posedge clk);
+    pd = power_down;
+    model_edge();
+    @(negedge clk);
+    check_outputs();
+  endtask
+
+  // pd set a quarter period after the falling edge, between clock edges
+  task automatic set_pd(logic power_down);
+    #(PERIOD_NS / 4);
+    pd = power_down;
+    #1;
+    check_outputs();
     @(negedge clk);
     check_outputs();
   endtask
@@ -179,9 +233,13 @@ module logic_tb;
     cycle(10'd0, 1'b0, 1'b0, 6'(address), 8'(value), 1'b1);
   endtask
 
+  task automatic read_knot(int address);
+    cycle(10'd0, 1'b0, 1'b0, 6'(address), 8'd0, 1'b0, 1'b1);
+  endtask
+
   task automatic read_all_knots();
     for (int address = 0; address < ADDRESSES; address++)
-      idle(6'(address));
+      read_knot(address);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -222,14 +280,14 @@ module logic_tb;
   endtask
 
   // Every code, loaded and updated on separate edges, then on one edge in
-  // a scrambled order
+  // a scrambled order, with a read on every other edge
   task automatic sweep_codes();
     for (int c = 0; c < CODES; c++) begin
-      cycle(10'(c), 1'b1, 1'b0, 6'(c), 8'd0, 1'b0);
-      cycle(~10'(c), 1'b0, 1'b1, 6'(c + 17), 8'd0, 1'b0);
+      cycle(10'(c), 1'b1, 1'b0, 6'(c), 8'd0, 1'b0, 1'(c));
+      cycle(~10'(c), 1'b0, 1'b1, 6'(c + 17), 8'd0, 1'b0, ~1'(c));
     end
     for (int c = 0; c < CODES; c++)
-      cycle(10'(c * 37 % CODES), 1'b1, 1'b1, 6'(c + 40), 8'd0, 1'b0);
+      cycle(10'(c * 37 % CODES), 1'b1, 1'b1, 6'(c + 40), 8'd0, 1'b0, 1'(c));
   endtask
 
   task automatic run_knot_set(string name);
@@ -261,13 +319,115 @@ module logic_tb;
     read_all_knots();
   endtask
 
-  // Random bus traffic from a fixed seed
+  // Read timing: knot_rdata holds the knot addressed on the last edge with
+  // knot_re high, from the falling edge after it
+  task automatic read_timing();
+    step = "read timing";
+    fill_alternating(-37, 58);
+    foreach (knot_set[i])
+      write_knot(i, knot_set[i]);
+
+    read_knot(4);
+    check("rdata after the read edge", 64'(knot_rdata), byte_value(-37));
+    idle(5);
+    check("rdata held, knot_re low", 64'(knot_rdata), byte_value(-37));
+    write_knot(4, 99);
+    check("rdata held over a write", 64'(knot_rdata), byte_value(-37));
+    cycle(10'd0, 1'b0, 1'b0, 6'd4, 8'd12, 1'b1, 1'b1);
+    check("read on a write edge, old knot", 64'(knot_rdata), 64'(8'd99));
+    read_knot(4);
+    check("read after the write", 64'(knot_rdata), 64'(8'd12));
+    read_knot(33);
+    check("read above the store", 64'(knot_rdata), 64'(8'd0));
+    read_knot(7);
+    check("read back from 0", 64'(knot_rdata), 64'(8'd58));
+  endtask
+
+  // Power-down with every other input, code 613 (segment 19, f = 5)
+  task automatic power_down();
+    step = "power-down, entry between edges";
+    fill_random(21, -128, 127);
+    foreach (knot_set[i])
+      write_knot(i, knot_set[i]);
+    cycle(10'd613, 1'b1, 1'b1, 6'd0, 8'd0, 1'b0);
+    set_pd(1'b1);
+    check_selects_open();
+    check("cal kept in power-down", 64'(cal), byte_value(model_cal(613)));
+
+    step = "power-down, traffic";
+    cycle(10'd96, 1'b1, 1'b0, 6'd3, 8'd0, 1'b0, 1'b1);
+    cycle(10'd0, 1'b0, 1'b1, 6'd60, 8'd0, 1'b0, 1'b1);
+    check_selects_open();
+    check("cal of an update in power-down", 64'(cal), byte_value(model_cal(96)));
+    write_knot(3, -100);
+    write_knot(4, 90);
+    write_knot(45, 1);
+    read_all_knots();
+    cycle(10'd100, 1'b1, 1'b1, 6'd0, 8'd0, 1'b0);
+    check_selects_open();
+    check("cal of new knots in power-down", 64'(cal), byte_value(model_cal(100)));
+
+    step = "power-down, release between edges";
+    set_pd(1'b0);
+    check("taps of the update made in power-down", 64'(tap_sel), 64'(33'b11 << 3));
+    check("fine select of the update made in power-down", 64'(fine_sel), 64'(5'd28));
+
+    // Clock stopped low with the bus busy, so no register may move
+    step = "power-down, clock stopped";
+    drive(10'd555, 1'b1, 1'b1, 6'd8, 8'd44, 1'b1, 1'b1);
+    clock_run = 1'b0;
+    #(PERIOD_NS * 2);
+    pd = 1'b1;
+    #1;
+    check_outputs();
+    check_selects_open();
+    #(PERIOD_NS * 3);
+    check_outputs();
+    pd = 1'b0;
+    #1;
+    check_outputs();
+    #(PERIOD_NS * 3);
+    pd = 1'b1;
+    #(PERIOD_NS * 2);
+    check_outputs();
+    drive(10'd0, 1'b0, 1'b0, 6'd0, 8'd0, 1'b0, 1'b0);
+    #(PERIOD_NS / 4);
+    clock_run = 1'b1;
+    @(negedge clk);
+    check_outputs();
+
+    step = "power-down on an update edge";
+    cycle_pd_on_edge(1'b0, 10'd300, 1'b1, 1'b1, 6'd0, 8'd0, 1'b0, 1'b0);
+    cycle_pd_on_edge(1'b1, 10'd333, 1'b1, 1'b1, 6'd0, 8'd0, 1'b0, 1'b0);
+    check_selects_open();
+    cycle_pd_on_edge(1'b0, 10'd0, 1'b0, 1'b1, 6'd0, 8'd0, 1'b0, 1'b1);
+    check("taps after release on an update edge", 64'(tap_sel), 64'(33'b11 << 10));
+    cycle_pd_on_edge(1'b1, 10'd64, 1'b0, 1'b1, 6'd0, 8'd0, 1'b0, 1'b0);
+
+    step = "power-down on a knot-write edge";
+    cycle_pd_on_edge(1'b0, 10'd0, 1'b0, 1'b0, 6'd9, 8'd70, 1'b1, 1'b0);
+    cycle_pd_on_edge(1'b1, 10'd0, 1'b0, 1'b0, 6'd10, 8'(-70), 1'b1, 1'b0);
+    cycle_pd_on_edge(1'b0, 10'd0, 1'b0, 1'b0, 6'd9, 8'd0, 1'b0, 1'b1);
+    check("read of a knot written on a pd edge", 64'(knot_rdata), 64'(8'd70));
+    cycle_pd_on_edge(1'b1, 10'd0, 1'b0, 1'b0, 6'd10, 8'd0, 1'b0, 1'b1);
+    check("read in power-down", 64'(knot_rdata), byte_value(-70));
+    cycle_pd_on_edge(1'b0, 10'd304, 1'b1, 1'b1, 6'd0, 8'd0, 1'b0, 1'b0);
+    check("cal of the knots written on pd edges", 64'(cal), byte_value(70 - 140 * 16 / 32 + 128));
+    read_all_knots();
+  endtask
+
+  // Random bus traffic from a fixed seed, pd high on about one edge in four
   task automatic random_traffic(int traffic_seed);
     step = $sformatf("random traffic, seed %0d", traffic_seed);
     seed = traffic_seed;
-    for (int n = 0; n < RANDOM_CYCLES; n++)
+    for (int n = 0; n < RANDOM_CYCLES; n++) begin
+      pd = ($random(seed) & 3) == 0;
       cycle(10'($random(seed)), 1'($random(seed)), 1'($random(seed)),
-            6'($random(seed)), 8'($random(seed)), ($random(seed) & 3) == 0);
+            6'($random(seed)), 8'($random(seed)), ($random(seed) & 3) == 0,
+            1'($random(seed)));
+    end
+    pd = 1'b0;
+    cycle(10'd0, 1'b0, 1'b0, 6'd0, 8'd0, 1'b0);
   endtask
 
   // Reset asserted and released between clock edges, with the bus busy
@@ -282,8 +442,11 @@ module logic_tb;
     #1;
     check_outputs();
 
-    for (int n = 0; n < 4; n++)
-      cycle(10'(300 + n), 1'b1, 1'b1, 6'(n), 8'hc3, 1'b1);
+    for (int n = 0; n < 4; n++) begin
+      pd = 1'(n);
+      cycle(10'(300 + n), 1'b1, 1'b1, 6'(n), 8'hc3, 1'b1, 1'b1);
+    end
+    pd = 1'b0;
 
     #(PERIOD_NS / 4);
     rst_n = 1'b1;
@@ -307,6 +470,8 @@ module logic_tb;
     knot_addr = '0;
     knot_data = '0;
     knot_we   = 1'b0;
+    pd        = 1'b0;
+    knot_re   = 1'b0;
     rst_n    <= 1'b0;
     model_reset();
 
@@ -336,6 +501,8 @@ module logic_tb;
     end
 
     write_on_update();
+    read_timing();
+    power_down();
     random_traffic(7);
     reset_pulse();
     random_traffic(11);

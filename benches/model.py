@@ -38,6 +38,7 @@ AGREE_SAMPLES = 5
 DRAW_LIMIT_V = 1e-6
 AGREE_TRIM_POSITION = 8
 STEP_CODE = part_deck.CAL_CODE
+HELD_END_LIMIT_V = 1e-6
 
 
 class BenchError(RuntimeError):
@@ -130,7 +131,7 @@ def model_deck(parameters, points, osdi, output):
         lines.append(f"bcal{bit} cal{bit} 0 v=(floor(v(calcode)/{2 ** bit} + 1e-3) - "
                      f"2*floor(v(calcode)/{2 ** (bit + 1)} + 1e-3)) * {{vdd}}")
     lines += ["", "* model in place of crudac_analog"]
-    lines += part_deck.wrapped(part_deck.INPUTS + ["vout", "vdd", "0", "part"],
+    lines += part_deck.wrapped(part_deck.INPUTS + ["0", "vout", "vdd", "0", "part"],
                                 "ndac vrefh vrefl ibias ")
     lines += model_card(parameters)
     lines += ["cload vout 0 20p", "",
@@ -203,6 +204,41 @@ def agreement(readings, model_untrimmed):
     return largest(inl_transistor - inl_model), codes, inl_transistor, inl_model
 
 
+def output_errors(low, high, parameters):
+    """Offset error (V) and gain error (ideal LSB) from the outputs at codes 0 and 1023.
+
+    The references are those at the DAC's pins, which the model is fed.
+    """
+    lsb = (parameters["vrefh_v"] - parameters["vrefl_v"]) / CODES
+    if not lsb > 0:
+        raise BenchError(f"reference span {lsb * CODES:.3e} V is not positive")
+    return {"offset_error_v": float(low - parameters["vrefl_v"]),
+            "gain_error_lsb": float((high - low) / lsb - (CODES - 1))}
+
+
+def held_ends(untrimmed, cal, parameters):
+    """Outputs at codes 0 and 1023 with the held cal codes, from a sweep at cal 128.
+
+    The model adds the cal term to the amplifier's output unscaled, so the held
+    cal code only moves each output by its own term less that of cal 128.
+    """
+    weights, half_scale = parameters["cal_bit_weights_v"], parameters["cal_half_scale_v"]
+    middle = part.cal_term(CAL_MID, weights, half_scale)
+    return tuple(float(untrimmed[code] + part.cal_term(int(cal[code]), weights, half_scale)
+                       - middle) for code in (0, CODES - 1))
+
+
+def error_figures(at_test, at_corner=None):
+    """Printed output errors at the trim conditions, and their drift to the corner's."""
+    figures = {"offset_error_mv": at_test["offset_error_v"] * 1e3,
+               "gain_error_lsb": at_test["gain_error_lsb"]}
+    if at_corner is not None:
+        figures["offset_error_drift_mv"] = (at_corner["offset_error_v"]
+                                            - at_test["offset_error_v"]) * 1e3
+        figures["gain_error_drift_lsb"] = at_corner["gain_error_lsb"] - at_test["gain_error_lsb"]
+    return figures
+
+
 def trimmed_states(cal):
     """Code 0 at cal 128 first, for the draw check, then the trimmed codes."""
     codes = [0] + [32 * segment + AGREE_TRIM_POSITION for segment in range(32)] + [CODES - 1]
@@ -267,6 +303,26 @@ def run(env):
     untrimmed, trimmed = held[:CODES], held[CODES:]
     figures, (inl_before, dnl_before, inl_after, dnl_after) = linearity_figures(untrimmed,
                                                                                  trimmed)
+
+    # offset and gain error as shipped
+    # A corner part has no held sweep at the trim conditions, so its held ends
+    # come from the untrimmed sweep and the cal terms. The tt parts, which have
+    # that sweep, must agree with it.
+    test_ends = held_ends(tested, cal, at_test)
+    if at_trim:
+        miss = max(abs(test_ends[0] - trimmed[0]), abs(test_ends[1] - trimmed[-1]))
+        if miss > HELD_END_LIMIT_V:
+            raise BenchError(f"held codes 0 and 1023 read {miss * 1e6:.3f} uV away from the "
+                             "untrimmed sweep with the cal terms")
+    errors = {"trim": output_errors(*test_ends, at_test),
+              "untrimmed": {"trim": output_errors(tested[0], tested[CODES - 1], at_test)}}
+    errors["trim"].update(temp_c=at_test["temp_c"], vdd_v=at_test["vdd_v"])
+    if not at_trim:
+        errors["corner"] = output_errors(trimmed[0], trimmed[-1], at_corner)
+        errors["corner"].update(temp_c=at_corner["temp_c"], vdd_v=at_corner["vdd_v"])
+        errors["untrimmed"]["corner"] = output_errors(untrimmed[0], untrimmed[-1], at_corner)
+    output_figures = error_figures(errors["trim"], errors.get("corner"))
+
     report = {"seed": seed, "temp_c": temp, "vdd_v": vdd, "knots": [int(k) for k in knots],
               "clamped": list(result.clamped), "trim_messages": list(result.messages),
               "cal_step_v": float(step), "predicted_inl_lsb": float(result.inl_after_lsb),
@@ -275,7 +331,8 @@ def run(env):
               "inl_untrimmed_lsb": inl_before.tolist(), "inl_trimmed_lsb": inl_after.tolist(),
               "dnl_untrimmed_lsb": dnl_before.tolist(), "dnl_trimmed_lsb": dnl_after.tolist(),
               "settle_shift_v": settle, "repeat_tap_shift_v": repeat_shift,
-              "offset_drift_v": at_corner["offset_difference_v"] - at_test["offset_difference_v"]}
+              "offset_drift_v": at_corner["offset_difference_v"] - at_test["offset_difference_v"],
+              "output_errors": errors}
 
     # model against transistors, untrimmed
     if agree:
@@ -312,7 +369,7 @@ def run(env):
         report["agree_trim"] = {"codes": codes[inner], "transistor_inl_lsb": inl_transistor.tolist(),
                                 "model_inl_lsb": inl_model.tolist()}
 
-    report["figures"] = figures
+    report["figures"] = dict(figures, **output_figures)
     (folder / "model.json").write_text(json.dumps(report, indent=1) + "\n")
 
     print(f"# seed {seed}: {temp:.1f} C, {vdd:.3f} V; knots {' '.join(str(k) for k in knots)}")
@@ -323,6 +380,13 @@ def run(env):
         print(f"{name} = {number:.6g}")
     print(f"offset_drift_mv = {report['offset_drift_v'] * 1e3:.6g}")
     print(f"knots_clamped = {len(result.clamped)}")
+    if "corner" in errors:
+        span = errors["corner"]["temp_c"] - errors["trim"]["temp_c"]
+        print(f"# output error drift from {errors['trim']['temp_c']:.1f} C, "
+              f"{errors['trim']['vdd_v']:.3f} V to {errors['corner']['temp_c']:.1f} C, "
+              f"{errors['corner']['vdd_v']:.3f} V, a span of {span:+.1f} C")
+    for name, number in output_figures.items():
+        print(f"{name} = {number:.6g}")
 
 
 def main(argv):

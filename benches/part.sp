@@ -370,7 +370,7 @@ xdac vrefh vrefl ibias a_sel0 a_sel1 a_sel2 a_sel3 a_sel4 a_sel5 a_sel6 a_sel7 a
 + a_sel9 a_sel10 a_sel11 a_sel12 a_sel13 a_sel14 a_sel15 a_sel16 a_sel17 a_sel18
 + a_sel19 a_sel20 a_sel21 a_sel22 a_sel23 a_sel24 a_sel25 a_sel26 a_sel27 a_sel28
 + a_sel29 a_sel30 a_sel31 a_sel32 a_fsel0 a_fsel1 a_fsel2 a_fsel3 a_fsel4 a_ftop a_cal0
-+ a_cal1 a_cal2 a_cal3 a_cal4 a_cal5 a_cal6 a_cal7 vout vdd 0 crudac_analog
++ a_cal1 a_cal2 a_cal3 a_cal4 a_cal5 a_cal6 a_cal7 0 vout vdd 0 crudac_analog
 cload vout 0 {cload}
 
 .control
@@ -397,8 +397,12 @@ save $readings
 * settled end of each dwell is read, so the step control is loose
 * (trtol 50, reltol 1e-4): the readings move by 0.012 uV against
 * reltol 1e-5 at a quarter of the time points. reset clears options,
-* so they are set again after each one.
+* so they are set again after each one. Where gmin and source stepping
+* both fail, ngspice takes the operating point from a transient of its
+* own, whose default 10 us ends before the cal-DAC's unit gates settle,
+* so it runs for 100 us.
 option reltol=1e-4 trtol=50 noopiter method=gear klu
+optran 0 1 1 100n 100u 0
 let corner_supply = supply
 let corner_temp = 0
 tran 10u 520u 0 1u
@@ -411,6 +415,7 @@ destroy all
 alterparam vdd = 1.8
 reset
 option temp=27 reltol=1e-4 trtol=50 noopiter method=gear klu
+optran 0 1 1 100n 100u 0
 tran 10u 520u 0 1u
 linearize
 wrdata part_trim.txt $readings
@@ -420,6 +425,7 @@ destroy all
 alterparam vdd = $&corner_supply
 reset
 option temp=$&corner_temp reltol=1e-4 trtol=50 noopiter method=gear klu
+optran 0 1 1 100n 100u 0
 tran 10u 10u 0 1u
 linearize
 wrdata part_repeat.txt $readings

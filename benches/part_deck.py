@@ -19,6 +19,9 @@ TAPS = 33
 CAL_BITS = 8
 CAL_MID = 128
 DWELL_US = 20
+# no first iteration (noopiter), gmin and source stepping, then a 100 us
+# transient in 100 ns steps, no supply ramp
+OPTRAN = "optran 0 1 1 100n 100u 0"
 EDGE_US = 1
 SOURCE_OHMS = 500
 
@@ -135,7 +138,7 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
     for name in INPUTS:
         out += input_source(name, states)
     out += ["", "* DAC and load"]
-    out += wrapped([f"a_{name}" for name in INPUTS] + ["vout", "vdd", "0", "crudac_analog"],
+    out += wrapped([f"a_{name}" for name in INPUTS] + ["0", "vout", "vdd", "0", "crudac_analog"],
                     "xdac vrefh vrefl ibias ")
     out += ["cload vout 0 {cload}", ""]
 
@@ -155,8 +158,12 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
             "* settled end of each dwell is read, so the step control is loose",
             "* (trtol 50, reltol 1e-4): the readings move by 0.012 uV against",
             "* reltol 1e-5 at a quarter of the time points. reset clears options,",
-            "* so they are set again after each one.",
+            "* so they are set again after each one. Where gmin and source stepping",
+            "* both fail, ngspice takes the operating point from a transient of its",
+            "* own, whose default 10 us ends before the cal-DAC's unit gates settle,",
+            "* so it runs for 100 us.",
             f"option {options}",
+            OPTRAN,
             "let corner_supply = supply",
             "let corner_temp = 0",
             f"tran {DWELL_US / 2:g}u {stop}u 0 1u",
@@ -170,6 +177,7 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
                 "alterparam vdd = 1.8",
                 "reset",
                 f"option temp=27 {options}",
+                OPTRAN,
                 f"tran {DWELL_US / 2:g}u {stop}u 0 1u",
                 "linearize",
                 f"wrdata {prefix}_trim.txt $readings",
@@ -180,6 +188,7 @@ def deck(states, name="part.sp", title="crudac part bench", header=None, netlist
                 "alterparam vdd = $&corner_supply",
                 "reset",
                 f"option temp=$&corner_temp {options}",
+                OPTRAN,
                 f"tran {DWELL_US / 2:g}u {DWELL_US / 2:g}u 0 1u",
                 "linearize",
                 f"wrdata {prefix}_repeat.txt $readings"]

@@ -23,7 +23,10 @@ vrefh  vrefh_src 0 {vrefh}
 rrefh  vrefh_src vrefh 10
 vrefl  vrefl_src 0 {vrefl}
 rrefl  vrefl_src vrefl 10
-iibias 0 ibias {ibias}
+* host's bias output from its own rail, up first, which stops at the rail
+* while power-down opens the input
+vhost  host      0 {vdd}
+bibias host      ibias i={ibias}*tanh(v(host, ibias)/0.1)
 
 *==============================================================================
 * host logic level, one case a run
@@ -41,12 +44,20 @@ elate   level_b    level_c  late      0 0
 elates  level_c    0        late_slow 0 0
 rlevel  level_src  on       500
 
+* power-down from the host, high from the start and released after the fast
+* ramp or, on the slow ramp, before the supply detector trips (0.6 V)
+vpdf    pd_fast   0 dc 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+vpds    pd_slow   0 dc 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+epdf    pd_src    pd_b     pd_fast   0 0
+epds    pd_b      0        pd_slow   0 0
+rpd     pd_src    pd       500
+
 *==============================================================================
 * DAC at the reset decode (taps 0 and 1, cal 128) and load
 *==============================================================================
 xdac vrefh vrefl ibias
 + on on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 on
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 on pd
 + vout vdd 0 crudac_analog
 cload vout 0 {cload}
 
@@ -112,12 +123,35 @@ tran 1u 0.566m 0 5u
 meas tran slow_late max v(vout)
 set slow_late = "$&slow_late"
 
+* logic first, power-down held through the ramp
+alter @elates[gain] = 0
+alter @efirst[gain] = 1
+alter @eslow[gain] = 0
+alter @efast[gain] = 1
+alter @epdf[gain] = 1
+tran 0.1u 36u 0 0.25u
+meas tran ramp_pd max v(vout)
+meas tran final_pd avg v(vout) from=34u to=36u
+set ramp_pd = "$&ramp_pd"
+set final_pd = "$&final_pd"
+wrdata powerup_pd.txt v(vdd) v(vout)
+alter @epdf[gain] = 0
+alter @epds[gain] = 1
+alter @efast[gain] = 0
+alter @eslow[gain] = 1
+tran 1u 0.52m 0 5u
+meas tran slow_pd max v(vout)
+set slow_pd = "$&slow_pd"
+
 let peak = $ramp_first
-foreach figure $ramp_follow $ramp_late $slow_first $slow_follow $slow_late
+foreach figure $ramp_follow $ramp_late $slow_first $slow_follow $slow_late $ramp_pd $slow_pd
   if $figure > peak
     let peak = $figure
   end
 end
 echo "peak_v = $&peak"
+echo "pd_fast_peak_v = $ramp_pd"
+echo "pd_slow_peak_v = $slow_pd"
+echo "pd_final_v = $final_pd"
 .endc
 .end

@@ -5,8 +5,9 @@
 # ------------------------------------------------------------------------------
 """Write the d_source vector file and the sample plan of a function bench.
 
-    python3 benches/sequence.py typ     writes benches/typ.vec and benches/typ.json
-    python3 benches/sequence.py step    writes benches/step.vec and benches/step.json
+    python3 benches/sequence.py NAME ...   writes benches/NAME.vec and benches/NAME.json
+
+for the benches typ, step, pdown and glitch.
 """
 
 import json
@@ -41,6 +42,7 @@ US = 1e-6
 SUPPLY_RAMP = 5 * US           # deck ramps vdd over this time
 RESET_RELEASE = 6 * US
 FIRST_SAMPLE = 20 * US         # power-up settled, reset state sampled
+POWERED_UP = 12 * US           # power-up hold released, for the power-down bench
 CYCLE = 40 * NS                # one bench operation: set, rise, fall, clear
 SAMPLE_WINDOW = 0.2 * US
 
@@ -48,7 +50,7 @@ SAMPLE_WINDOW = 0.2 * US
 PINS = (["clk", "rst_n", "code_load", "update", "knot_we"]
         + [f"code{bit}" for bit in range(9, -1, -1)]
         + [f"knot_addr{bit}" for bit in range(5, -1, -1)]
-        + [f"knot_data{bit}" for bit in range(7, -1, -1)])
+        + [f"knot_data{bit}" for bit in range(7, -1, -1)] + ["pd", "knot_re"])
 
 
 class Sequence:
@@ -64,6 +66,7 @@ class Sequence:
         self.code = 0
         self.samples = []
         self.settles = []
+        self.events = []
         self._emit(0.0)
 
     def _emit(self, time):
@@ -118,6 +121,12 @@ class Sequence:
         self.code = code
         self.time = end
 
+    def power_down(self, high, dwell):
+        """Set pd with no clock, then wait."""
+        self._set(self.time, pd=int(high))
+        self.events.append({"pd": int(high), "edge_s": self.time, "code": self.code})
+        self.time += dwell
+
     def sample(self, code, end, role):
         self.samples.append({"code": code, "cal": cal_code(code, self.active_knots),
                              "start_s": end - SAMPLE_WINDOW, "end_s": end,
@@ -141,7 +150,8 @@ class Sequence:
         return {"generated_by": "benches/sequence.py", "bench": name,
                 "stop_s": math.ceil((self.time + 0.1 * US) / US) * US, "lsb_nominal_v": 0.5e-3,
                 "settle_band_v": 0.5e-3, "knots": self.knots,
-                "samples": self.samples, "settles": self.settles}
+                "samples": self.samples, "settles": self.settles,
+                "events": self.events}
 
 
 # ------------------------------------------------------------------------------
@@ -191,7 +201,34 @@ def step_sequence():
     return sequence
 
 
-BENCHES = {"typ": typ_sequence, "step": step_sequence}
+def pdown_sequence():
+    """Power-down at code 512, updates to codes 0 and 1023 in it, release at 512."""
+    sequence = Sequence()
+    sequence.reset()
+    # the power-up hold lets go about 4 us after the supply ramp ends
+    sequence.time = POWERED_UP
+    sequence.load(512, 5 * US, role="before")
+    sequence.power_down(True, 4 * US)
+    for code in (0, 1023, 512):
+        sequence.load(code, 3 * US, role="power-down")
+    sequence.power_down(False, 14 * US)
+    sequence.sample(512, sequence.time, "wake-up")
+    return sequence
+
+
+def glitch_sequence():
+    """Major-carry steps 511 to 512 and back, then 31 to 32 and back, knots at zero."""
+    sequence = Sequence()
+    sequence.reset()
+    for first, second in ((511, 512), (31, 32)):
+        sequence.load(first, 6 * US, role="glitch")
+        sequence.load(second, 4 * US, role="glitch", settle=True)
+        sequence.load(first, 4 * US, role="glitch", settle=True)
+    return sequence
+
+
+BENCHES = {"typ": typ_sequence, "step": step_sequence, "pdown": pdown_sequence,
+           "glitch": glitch_sequence}
 
 
 def write(name, folder=HERE):

@@ -123,5 +123,5 @@ xdac vrefh vrefl ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + fsel0 fsel1 fsel2 fsel3 fsel4 ftop cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7
-+ vout vdd 0 crudac_analog
++ 0 vout vdd 0 crudac_analog
 cload vout 0 {cload}

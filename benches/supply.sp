@@ -83,7 +83,7 @@ xdac vrefh vrefl ibias
 + a_sel11 a_sel12 a_sel13 a_sel14 a_sel15 a_sel16 a_sel17 a_sel18 a_sel19 a_sel20 a_sel21
 + a_sel22 a_sel23 a_sel24 a_sel25 a_sel26 a_sel27 a_sel28 a_sel29 a_sel30 a_sel31 a_sel32
 + a_fsel0 a_fsel1 a_fsel2 a_fsel3 a_fsel4 a_ftop a_cal0 a_cal1 a_cal2 a_cal3 a_cal4
-+ a_cal5 a_cal6 a_cal7
++ a_cal5 a_cal6 a_cal7 0
 + vout vdd 0 crudac_analog
 cload vout 0 {cload}
 

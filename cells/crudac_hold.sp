@@ -1,11 +1,11 @@
 * ------------------------------------------------------------------------------
 * crudac_hold.sp
-* Output hold at power-up and with no tap
+* Output hold at power-up, in power-down and with no tap
 * ------------------------------------------------------------------------------
 .subckt crudac_hold ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ even odd vout hold_n amp_n vdd vss
++ even odd vout pd pd_n busy hold_n amp_n vdd vss
 
 *==============================================================================
 * bias from the input diode
@@ -14,6 +14,8 @@
 XNB0   pbias   ibias   vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 * PMOS reference for the selector pull-up
 XPB0   pbias   pbias   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=4    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+* off in power-down, with the input open
+XPB1   pbias   pd_n    vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 *==============================================================================
 * supply detector
@@ -71,15 +73,18 @@ XPC2   vdd     idle_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=2     l=2    nf
 *==============================================================================
 * hold, low until ready and a tap selected
 *==============================================================================
-* either fault pulls hold_n low at once
+* any fault pulls hold_n low at once: a low supply, no tap, power-down, or
+* a cal reference out of range
 XNH0   hold_n  slow_n  vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XNH1   hold_n  idle_n  vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XNH2   hold_n  pd      vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XNH3   hold_n  busy    vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 * starved pull-up, a copy of the reference
 XPH2   mid0    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=4    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPH0   mid1    slow_n  mid0    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPH1   hold_n  idle_n  mid1    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-* release ramp, about 0.2 V/us, lets go of VOUT, then the amplifier, then the buses
-XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=20    l=15   nf=1   ad=5.8     as=5.8     pd=40.58   ps=40.58
+* release ramp, about 0.4 V/us, lets go of VOUT, then the amplifier, then the buses
+XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=10    l=15   nf=1   ad=2.9     as=2.9     pd=20.58   ps=20.58
 
 *==============================================================================
 * output clamp

@@ -2,7 +2,7 @@
 * crudac_vtoi.sp
 * Reference span to current for the cal-DAC
 * ------------------------------------------------------------------------------
-.subckt crudac_vtoi vrefh vrefl ib ical ihalf vdd vss
+.subckt crudac_vtoi vrefh vrefl ib ical ihalf pd pd_n busy vdd vss
 
 * eight-unit string segment
 .subckt crudac_vtoi_segment top bottom sub
@@ -45,6 +45,34 @@ xdiode  mirror  mirror  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8  ad=1
 xical   ical    mirror  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ matches xdiode
 xhalf   ihalf   mirror  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ matches xdiode
 
+* power-down
+* The pass device's gate and the cal-DAC's unit gates go to vdd, so that no
+* current reaches the string or the cells; the mirror is held off with them.
+xpdgate    gate    pd_n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ small, off in use
+xpdical    ical    pd_n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ units off in power-down
+xpdmirror  mirror  pd      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ small, off in use
+
+* cal reference in range
+* A copy of eight cal-DAC units against 0.45 uA from the span mirror, 90 %
+* of the units' own share. Until the units carry it, busy keeps the output
+* hold on and a fast sink draws ical down, since the units' gates (about
+* 130 pF) come back from vdd through the 8 uA sink in 15 us. The copy is two
+* single devices of L 10 um, the current of eight series pairs of L 20 um,
+* because the pairs' own transit lag (about 0.7 us) let ical fall 60 mV past
+* its level before the fast sink stopped.
+xrep       ready   ical    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1    l=10    nf=1  ad=0.29    as=0.29    pd=2.58  ps=2.58  mult=2  m=2  $ eight units' current
+xthresh    ready   mirror  vss      vss  sky130_fd_pr__nfet_01v8  w=4.5  l=8     nf=1  ad=1.305   as=1.305   pd=9.58  ps=9.58  $ 0.45 uA, 9/160 of xdiode
+xrdypd     ready   pd      vss      vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ not ready in power-down
+xbusyp     busy    ready   vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  nf=1  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ minimum inverter
+xbusyn     busy    ready   vss      vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ minimum inverter
+
+* fast sink, on while busy
+* In power-down the mirror is held at ground, so the sink carries nothing
+* while busy is high and ical is pulled to vdd. A NOR of ready and pd in
+* its place stopped gmin stepping at ss, -40 C.
+xfastsw    ical    busy    fast_src vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58  ps=8.58  $ switch
+xfastsink  fast_src mirror vss      vss  sky130_fd_pr__nfet_01v8  w=80   l=1     nf=8  ad=11.6    as=14.5    pd=82.32 ps=102.9 $ about 8x xdiode, follows the span
+
 * 64-unit string
 xseg1  top      string1  vss  crudac_vtoi_segment
 xseg2  string1  string2  vss  crudac_vtoi_segment
@@ -60,4 +88,5 @@ cwtop    top    vss  20f  $ wire estimate
 cwgate   gate   vss  10f  $ wire estimate
 cwical   ical   vss  30f  $ wire estimate
 cwihalf  ihalf  vss  30f  $ wire estimate
+cwready  ready  vss  5f   $ wire estimate
 .ends crudac_vtoi

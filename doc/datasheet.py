@@ -243,6 +243,37 @@ def plot_powerup(folder, output):
     plt.close(figure)
 
 
+def plot_wakeup(folder, output):
+    """Plots the release of power-down at code 512 at every corner."""
+    plan = json.loads(need(ROOT / "benches" / "pdown.json").read_text())
+    release = [event["edge_s"] for event in plan["events"] if event.get("pd") == 0][0]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        table = wrdata.read(need(Path(folder) / "spec" / "pdown" / corner / "pdown.txt"))
+        time = table.column("time")
+        window = (time > release - 1e-6) & (time < release + 12e-6)
+        axis.plot((time[window] - release) * 1e6, table.column("v(vout)")[window], lw=0.8,
+                  label=corner)
+    axis.set_xlabel("time from pd falling (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title("wake-up from power-down at code 512 (transistors, with the logic)",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_noise(folder, run, out):
+    """The noise and PSRR plots, from the tt spectra of the run."""
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plot_noise
+    spectra = need(Path(folder) / "spec" / "noise" / "tt" / "noise.txt")
+    if plot_noise.main(["--run", run, "--out", str(out), str(spectra)]) != 0:
+        raise DatasheetError(f"{spectra}: the noise plots failed")
+
+
 def offset_samples(folder, corner="tt"):
     logs = sorted(Path(folder, "spec", "buffer_offset").glob(f"{corner}_sample_*/run.log"))
     if not logs:
@@ -327,6 +358,12 @@ def write(args):
     offsets = offset_samples(folder)
     plot_offset(offsets, out / "datasheet_offset.png")
     plot_cal_step(found["cal_step"], out / "datasheet_cal_step.png")
+    plot_wakeup(folder, out / "datasheet_wakeup.png")
+    plot_noise(folder, args.run, out)
+    wake = max(value for _, value, _, _ in found["wakeup_time"])
+    standby = typical(found["pd_supply_current"])
+    noise = {name: typical(found[name]) for name in
+             ("noise_1k", "noise_10k", "noise_lf", "psrr_1k", "psrr_100k")}
 
     trimmed = [max(abs(value) for value in part["inl_trimmed_lsb"]) for part in parts]
     untrimmed = [max(abs(value) for value in part["inl_untrimmed_lsb"]) for part in parts]
@@ -342,7 +379,8 @@ def write(args):
     text = TEMPLATE.format(run=args.run, electrical=electrical, seeds=seeds,
                            seed_count=len(parts), settling=settling,
                            overshoot=overshoot * 1e3,
-                           within=sum(value <= 0.75 for value in trimmed))
+                           within=sum(value <= 0.75 for value in trimmed),
+                           wake=wake, standby=standby, **noise)
     (out / "datasheet.rst").write_text(text)
 
 
@@ -362,6 +400,8 @@ crudac: 10-bit trimmed setpoint DAC
   summed into the output amplifier, so DNL is kept
 * two-step resistor string with two tap buffers, monotonic by construction
 * output held at ground during power-up until a tap is selected
+* power-down pin: {standby:.2f} uA of supply at tt, wake-up to 0.5 mV within
+  {wake:.1f} us
 * 1.7 to 1.9 V supply, -40 to 105 C, SKY130
 
 The technique follows "A 16-bit Resistor String DAC with Full-Calibration at
@@ -398,9 +438,35 @@ sel0..sel32  input      coarse tap selects, taps k and k+1 high
 fsel0..4     input      fine tree address
 ftop         input      fine node 32 (odd segment, f = 0)
 cal0..7      input      cal code, offset binary, 128 at zero correction
+pd           input      power-down, active high
 vout         output     DAC output, up to 20 pF
 vdd, vss     supply     1.7 to 1.9 V analog supply, ground
 ===========  =========  ==========================================================
+
+The logic crudac_logic has the ports below. Every register is written on a
+rising clock edge with its enable high, through a gated clock.
+
+==============  =====  ==========================================================
+port            width  function
+==============  =====  ==========================================================
+clk, rst_n      1, 1   clock of at most 50 MHz, active-low reset
+code            10     DAC code, taken on a clock with code_load high
+code_load       1      loads the input register
+update          1      moves the decoded code and its cal code into the DAC
+                       register; with code_load on the same edge, the new code
+knot_addr       6      knot address, 0 to 32; 33 to 63 are ignored
+knot_data       8      signed knot, written on a clock with knot_we high
+knot_we         1      knot write
+knot_re         1      knot read: knot_rdata takes knot knot_addr on this
+                       clock edge and holds it, one cycle of latency
+knot_rdata      8      knot read back, 0 above address 32
+pd              1      power-down from the host, active high, needs no clock
+tap_sel         33     taps k and k+1, all low while pd is high
+fine_sel        5      tree address, low while pd is high
+fine_top        1      fine node 32, low while pd is high
+cal             8      cal code
+pd_out          1      pd passed to the analog's pin pd
+==============  =====  ==========================================================
 
 4. Operating conditions
 =======================
@@ -453,7 +519,7 @@ values and held. The table gives the {seed_count} seeds at tt of run {run};
 
 The full-scale step settles within 0.5 mV in {settling:.2f} us at most over
 the corners. The rising step overshoots by {overshoot:.0f} mV at tt for about
-0.2 us. Output noise and PSRR are not characterised.
+0.2 us.
 
 .. image:: datasheet_step.png
 
@@ -470,7 +536,43 @@ shown below.
 
 .. image:: datasheet_cal_step.png
 
-8. Layout
+At code 512 and tt the output noise density is {noise_1k:.0f} nV/rtHz at
+1 kHz and {noise_10k:.0f} nV/rtHz at 10 kHz, and the noise from 0.1 to 10 Hz
+is {noise_lf:.1f} uV rms. Most of the low-frequency noise is the flicker
+noise of the output amplifier's folded sinks; the poly resistors give a few
+percent of the noise power at 10 kHz. A supply ripple is rejected by
+{psrr_1k:.1f} dB at 1 kHz and {psrr_100k:.1f} dB at 100 kHz.
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_psrr.png
+
+8. Power-down
+=============
+
+The host drives pd of crudac_logic, which passes it to the pin pd of
+crudac_analog. While pd is high, the logic opens every tap select, fine
+select and ftop without the clock, and the input register, the DAC register
+and the knots keep their values, so an update or a knot write made during
+power-down lands and goes out on release. The analog opens the 10 uA input,
+pulls every amplifier's bias diode to vdd and the cal-DAC's unit gates to
+vdd, so no block carries current, and the hold pulls VOUT to ground as it
+does at power-up. The references then carry the string's own current
+alone.
+
+On release, the bias and the V-to-I return within about 1 us. A copy of
+eight cal-DAC units is compared with 90 % of their share of the span
+current, and until it carries that current a fast sink draws the units'
+gates down and the hold stays on. The hold then lets go of VOUT, the output
+amplifier and the buses in the power-up order, and the output steps to the
+held code. The rows of section 5 bound the supply current in power-down,
+the references' current at codes 0 and 1023, VOUT in power-down, the time
+from pd falling to within 0.5 mV of the final value ({wake:.1f} us at most
+over the corners) and the peak after the release.
+
+.. image:: datasheet_wakeup.png
+
+9. Layout
 =========
 
 The core (coarse string, tap switches and both tap buffers) is drawn in

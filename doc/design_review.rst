@@ -20,7 +20,9 @@ profile of the part deck's cost (findings 28 to 34). The model landing was
 read as code and runs, and the plan for the tap buffers' margin and the
 drawn signal path was read against it (findings 35 to 45; 40, 41, 44 and 45
 belong to the drawn signal path, which is not built yet, and are not listed
-here). Each finding below was worked as a concrete case, the plan was fixed,
+here). The plan for power-down, the logic's power and the datasheet's
+figures was read against the cells, the logic and the flow (findings 46 to
+50). Each finding below was worked as a concrete case, the plan was fixed,
 and the fix is held by a bench, a test or a row. The last column says what
 runs that cover in CI now.
 
@@ -386,3 +388,42 @@ the run that covers it.
        1023, on the nominal supply and at the trip, at every locked and
        crossed corner.
      - Runs now: ``powerup_peak``; outside CI: ``make offset-budget``.
+   * - 46
+     - In power-down the DAC register still closes taps k and k+1 while the
+       hold's bus clamps pull the buses to ground, so the references carry
+       272 uA at code 0 and 648 uA at code 1023, against the string's own
+       9.9 uA.
+     - serious
+     - While pd is high the logic forces every tap select, fine select and
+       ftop low without the clock, and the registers keep their values.
+     - Runs now: ``pd_reference_current`` at every corner with updates to
+       codes 0 and 1023 in power-down, and the planted fault
+       ``fault_pd_selects``, which fails it; the logic bench checks the
+       selects in power-down.
+   * - 47
+     - With the mirrors off, the cal-DAC's unit gates (about 130 pF) come
+       back from vdd through the 8 uA sink in 11 to 16 us, and VOUT would be
+       released 7 to 8 mV high.
+     - serious
+     - A copy of eight units (gate on ical) is compared with 90 % of their
+       share of the span current; until it carries that, busy holds the
+       output and a fast sink draws ical down.
+     - Runs now: ``wakeup_time`` and ``wakeup_peak`` at every corner, and
+       the power-up bench's cases with pd held through the ramp and
+       released before the detector trips.
+   * - 49
+     - Offset and gain drift over 20 seeds would need two more conditions a
+       part, about 67 CPU-minutes.
+     - serious
+     - Drift is taken from the 15 corner parts that already run two
+       conditions; the 20-seed record over temperature is in ``make mc``.
+     - Runs now: the model bench's offset and gain rows; outside CI:
+       ``make mc``.
+   * - 50
+     - The first estimate of a two-temperature drift trim mixed the supply
+       into the temperature slope.
+     - minor
+     - No change to the design. With every point at 1.7 V the supply's
+       share of the drift is at most 0.035 mV (design review of the plan,
+       section 8), so the later two-temperature trim stays worth building.
+     - Not run by the project; it bears on later work only.

@@ -411,6 +411,44 @@ crudac failures
    (4.14): on the Gear deck the two crossings read 0.2308 V and 0.2277 V,
    and every crossing keeps 16 mV of margin at least (run X-6).
 
+5.11 Replica of the cal reference too slow
+   The power-down release waits for a copy of eight cal-DAC units to carry
+   90 % of their share of the span current, while a fast sink draws the
+   units' gates down from vdd. Drawn as eight series pairs of L 20 um, as
+   the units are, the copy lagged the gate by about 0.7 us (the transit time
+   of a 40 um channel), and the fast sink drew the gate 60 mV below its level
+   before it stopped, so the units ran high for 3 us after (scratch run PDX-1
+   at tt). The copy is two single devices of L 10 um, which carry the
+   current of the eight pairs at the same gate voltage, and the gate now
+   stops 9 mV below its level (PDX-2).
+
+5.12 Wake-up set by the hold's release ramp
+   With the cal reference in range 2.8 us after pd fell, the hold's release
+   ramp of 0.2 V/us took another 4.5 us to let the buses go, and wake-up to
+   0.5 mV read 9.30 us at tt against 10 us (scratch run PD-1). The ramp's
+   capacitor is halved (XNC0 W 10 um), about 0.4 V/us, and the same release
+   order holds: wake-up reads 6.92 us at tt, 6.97 us at ss_cold, 7.10 us at
+   ss_hot and 6.60 us at ff_hot (PD-2 to PD-5), and the power-up peaks fell
+   to 0.2288 V at tt, 0.2082 V at ss_cold and 0.2324 V at ff_hot (PU-1 to
+   PU-3), against 0.2332, 0.2288 and 0.2346 V in run CI-16.
+
+5.13 Operating point from a 10 us transient at ss, -40 C
+   The first fast sink was enabled by a NOR of ready and pd. With it, every
+   gmin and source stepping of crudac_analog at ss, -40 C failed at the
+   part deck's reltol of 1e-4, and ngspice took the operating point from its
+   own 10 us transient, which ends before the cal-DAC's unit gates settle:
+   ical sat 83 uV below its level, VOUT 7.6 uV off, and the model bench's
+   part deck failed its 2 uV return check on two of two ss_cold seeds. Probe
+   decks on copies of the tree found the NOR alone to blame (removing the
+   fast sink's switch kept the failure; the switch driven by busy converged
+   by true gmin stepping, with ical on the transient's value). The NOR is
+   gone: in power-down the mirror is held at ground, so the fast sink
+   carries nothing while busy is high. On mismatched parts two of the three
+   operating points of one ss_cold seed still fell back to the transient,
+   so the part deck sets that transient to 100 us (optran): both ss_cold
+   seeds then returned to state 0 within 0.04 and 0.37 uV (scratch model
+   run at ss_cold, seeds 1 and 2, on the work tree of this change).
+
 6. Layout
 =========
 

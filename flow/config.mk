@@ -46,6 +46,13 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
 
+# Clock tree
+# Only the four top clock gates hang from the free-running clock, and the
+# latency balancing puts its delay buffers on that branch. A clkbuf_16 there
+# draws about four times the power of a clkbuf_4, which drives every cluster
+# of this design, so the tree is built of clkbuf_4 alone.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
 # Routing
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export OR_SEED       = 42

@@ -90,6 +90,16 @@ fast_hold=$(value fast hold_ns)
 slow_period=$(value slow period_ns)
 fast_period=$(value fast period_ns)
 power=$(value typical power_uw)
+power_combinational=$(value typical power_combinational_uw)
+power_sequential=$(value typical power_sequential_uw)
+power_clock=$(value typical power_clock_uw)
+slow_gate_setup=$(value slow gate_setup_ns)
+fast_gate_setup=$(value fast gate_setup_ns)
+slow_gate_hold=$(value slow gate_hold_ns)
+fast_gate_hold=$(value fast gate_hold_ns)
+activities=$(awk '$1 == "activity" { printf "power activity %-10s %-5s duty %s\n", $2, $3, $4 }' \
+    "$work/sta_typical.txt")
+[ -n "$activities" ] || fail "no input activities in sta_typical.txt"
 [ "$slow_period" = "$fast_period" ] || fail "the corners see different periods"
 
 # Figures
@@ -98,4 +108,10 @@ echo "violations = $((route_count + antenna_count))"
 echo "setup_slack_ns = $(smaller "$slow_setup" "$fast_setup")"
 echo "hold_slack_ns = $(smaller "$slow_hold" "$fast_hold")"
 echo "period_ns = $(awk -v p="$slow_period" 'BEGIN { print p + 0 }')"
+echo "gate_setup_slack_ns = $(smaller "$slow_gate_setup" "$fast_gate_setup")"
+echo "gate_hold_slack_ns = $(smaller "$slow_gate_hold" "$fast_gate_hold")"
+echo "$activities"
 echo "power_uw = $power"
+echo "power_combinational_uw = $power_combinational"
+echo "power_sequential_uw = $power_sequential"
+echo "power_clock_uw = $power_clock"

@@ -85,23 +85,90 @@ proc worst_slack {kind} {
     return $slack
 }
 
+# Host's use
+# One code update a microsecond at most (code_load and update high one cycle
+# in 50), knots written and read only at start-up, pd static. Activity is in
+# transitions a clock cycle, duty the fraction of time high. Every code bit
+# is taken to change on each load, the worst case of a code that moves only
+# with its load.
+#                      port       activity  duty
+set host_activities {
+                       rst_n      0         1
+                       code_load  0.04      0.02
+                       update     0.04      0.02
+                       code       0.02      0.5
+                       knot_we    0         0
+                       knot_re    0         0
+                       knot_addr  0         0.5
+                       knot_data  0         0.5
+                       pd         0         0
+}
+
+proc set_host_activities {activities} {
+    set covered {}
+    foreach {name activity duty} $activities {
+        set ports [get_ports -quiet $name]
+        if {[llength $ports] == 0} {
+            error "no input port $name for its activity"
+        }
+        set_power_activity -input_ports $ports -activity $activity -duty $duty
+        foreach port $ports {
+            lappend covered [get_full_name $port]
+        }
+    }
+    foreach port [all_inputs -no_clocks] {
+        if {[get_full_name $port] ni $covered} {
+            error "input port [get_full_name $port] has no activity of the host's use"
+        }
+    }
+}
+
+# Worst slack at the enables of the clock gates, which must be timed
+proc gate_slack {kind} {
+    set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]
+    if {[llength $gates] == 0} {
+        error "no clock gate in the design"
+    }
+    set worst ""
+    foreach pin [get_pins -of_objects $gates -filter "lib_pin_name == GATE"] {
+        set slack [get_property $pin slack_$kind]
+        if {![string is double -strict $slack] || abs($slack) > 1e6} {
+            error "clock gate enable [get_full_name $pin] is not timed ($kind slack $slack)"
+        }
+        if {$worst eq "" || $slack < $worst} {
+            set worst $slack
+        }
+    }
+    return [format %.4f $worst]
+}
+
 # Results
 set result [open $::env(STA_RESULT) w]
 puts $result "period_ns [get_property [get_clocks clk] period]"
 if {$corner eq "typical"} {
-    # The reset is held, every other input toggles once in ten cycles.
-    set_power_activity -input -activity 0.1
-    set_power_activity -input_ports rst_n -activity 0
+    set_host_activities $host_activities
+    foreach {name activity duty} $host_activities {
+        puts $result "activity $name $activity $duty"
+    }
     report_power
     set text [capture {report_power -digits 6}]
-    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> watts]} {
-        error "no total in the power report"
+    foreach {group key} {
+        Sequential    power_sequential_uw
+        Combinational power_combinational_uw
+        Clock         power_clock_uw
+        Total         power_uw
+    } {
+        if {![regexp -line "^$group\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $text -> watts]} {
+            error "no $group line in the power report"
+        }
+        puts $result "$key [format %.1f [expr {$watts * 1e6}]]"
     }
-    puts $result "power_uw [format %.1f [expr {$watts * 1e6}]]"
 } else {
     report_checks -path_delay max -digits 3
     report_checks -path_delay min -digits 3
     puts $result "setup_ns [worst_slack max]"
     puts $result "hold_ns [worst_slack min]"
+    puts $result "gate_setup_ns [gate_slack max]"
+    puts $result "gate_hold_ns [gate_slack min]"
 }
 close $result

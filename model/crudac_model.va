@@ -12,7 +12,7 @@ module crudac_model(
     sel10, sel11, sel12, sel13, sel14, sel15, sel16, sel17, sel18, sel19, sel20, sel21,
     sel22, sel23, sel24, sel25, sel26, sel27, sel28, sel29, sel30, sel31, sel32, fsel0,
     fsel1, fsel2, fsel3, fsel4, ftop, cal0, cal1, cal2, cal3, cal4, cal5, cal6, cal7,
-    vout, vdd, vss);
+    pd, vout, vdd, vss);
 
     inout vrefh, vrefl, ibias, vout, vdd, vss;
     input sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, sel8, sel9, sel10,
@@ -20,6 +20,8 @@ module crudac_model(
           sel22, sel23, sel24, sel25, sel26, sel27, sel28, sel29, sel30, sel31, sel32;
     input fsel0, fsel1, fsel2, fsel3, fsel4, ftop;
     input cal0, cal1, cal2, cal3, cal4, cal5, cal6, cal7;
+    input pd;
+    electrical pd;
     electrical vrefh, vrefl, ibias, vout, vdd, vss;
     electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, sel8, sel9, sel10,
                sel11, sel12, sel13, sel14, sel15, sel16, sel17, sel18, sel19, sel20, sel21,
@@ -185,8 +187,9 @@ module crudac_model(
             - (1 - `HIGH(cal6)) * weight6
             - (1 - `HIGH(cal7)) * weight7;
 
-        // output, held at ground with no segment closed as the hold cell does
-        if (segment >= 0)
+        // output, held at ground in power-down or with no segment closed, as
+        // the hold cell does
+        if (segment >= 0 && !`HIGH(pd))
             V(vout, vss) <+ gain * tree + offset + cal_shift;
         else
             V(vout, vss) <+ 0;

@@ -8,9 +8,9 @@
 // 32 bits, which Verilator keeps in declared order because it sorts ports
 // only by storage size.
 module crudac_cosim (
-    input  logic [28:0] inputs,
+    input  logic [30:0] inputs,
     output logic [31:0] outputs_first,
-    output logic [22:0] outputs_second
+    output logic [23:0] outputs_second
 );
 
   logic        clk;
@@ -18,6 +18,9 @@ module crudac_cosim (
   logic        code_load;
   logic        update;
   logic        knot_we;
+  logic        pd;
+  logic        knot_re;
+  logic        pd_out;
   logic [9:0]  code;
   logic [5:0]  knot_addr;
   logic [7:0]  knot_data;
@@ -28,8 +31,8 @@ module crudac_cosim (
   logic [7:0]  cal;
 
   // Pin order, first pin on the left
-  assign {clk, rst_n, code_load, update, knot_we, code, knot_addr, knot_data} = inputs;
-  assign {outputs_first, outputs_second} = {tap_sel, fine_top, fine_sel, cal, knot_rdata};
+  assign {clk, rst_n, code_load, update, knot_we, code, knot_addr, knot_data, pd, knot_re} = inputs;
+  assign {outputs_first, outputs_second} = {tap_sel, fine_top, fine_sel, cal, knot_rdata, pd_out};
 
   crudac_logic logic_core (
       .clk       (clk),
@@ -40,11 +43,14 @@ module crudac_cosim (
       .knot_addr (knot_addr),
       .knot_data (knot_data),
       .knot_we   (knot_we),
+      .pd        (pd),
+      .knot_re   (knot_re),
       .knot_rdata(knot_rdata),
       .tap_sel   (tap_sel),
       .fine_sel  (fine_sel),
       .fine_top  (fine_top),
-      .cal       (cal)
+      .cal       (cal),
+      .pd_out    (pd_out)
   );
 
 endmodule

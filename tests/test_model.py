@@ -162,6 +162,60 @@ def test_trimmed_states_start_at_the_untrimmed_operating_point():
     assert [code for code, _ in states[2:-1]] == [32 * segment + 8 for segment in range(32)]
 
 
+# ------------------------------------------------------------------------------
+# Offset and gain error
+# ------------------------------------------------------------------------------
+def test_ideal_ends_have_no_gain_error_and_one_step_of_offset():
+    parameters = ideal_parameters()
+    errors = model.output_errors(LOW + UNIT, LOW + 1023 * LSB + UNIT, parameters)
+    assert errors["offset_error_v"] == pytest.approx(UNIT, abs=1e-12)
+    assert errors["gain_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_counts_ideal_lsb_of_the_pin_references():
+    # the string's current drops 0.1 mV in each 10 ohm reference source
+    parameters = ideal_parameters(vrefl_v=0.2001, vrefh_v=0.7119)
+    lsb = (0.7119 - 0.2001) / 1024
+    low = 0.2001 - 0.4e-3
+    high = low + 1023 * lsb + 0.3 * lsb
+    errors = model.output_errors(low, high, parameters)
+    assert errors["offset_error_v"] == pytest.approx(-0.4e-3, abs=1e-12)
+    assert errors["gain_error_lsb"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_output_errors_refuse_a_reversed_reference():
+    with pytest.raises(model.BenchError, match="span"):
+        model.output_errors(0.2, 0.7, ideal_parameters(vrefh_v=0.2, vrefl_v=0.712))
+
+
+def test_error_drifts_run_from_the_trim_conditions_to_the_corner():
+    at_test = {"offset_error_v": 0.12e-3, "gain_error_lsb": -0.4}
+    at_corner = {"offset_error_v": 0.05e-3, "gain_error_lsb": 0.35}
+    figures = model.error_figures(at_test, at_corner)
+    assert figures["offset_error_mv"] == pytest.approx(0.12, abs=1e-12)
+    assert figures["gain_error_lsb"] == pytest.approx(-0.4, abs=1e-12)
+    assert figures["offset_error_drift_mv"] == pytest.approx(-0.07, abs=1e-12)
+    assert figures["gain_error_drift_lsb"] == pytest.approx(0.75, abs=1e-12)
+
+
+def test_a_part_at_the_trim_conditions_prints_no_drift():
+    figures = model.error_figures({"offset_error_v": 0.1e-3, "gain_error_lsb": 0.2})
+    assert sorted(figures) == ["gain_error_lsb", "offset_error_mv"]
+
+
+def test_held_ends_match_the_model_with_the_held_cal_codes(tmp_path, osdi):
+    weights = UNIT * 2.0 ** np.arange(8) * (1 + 0.02 * np.cos(np.arange(8)))
+    parameters = ideal_parameters(cal_bit_weights_v=weights, cal_half_scale_v=127.6 * UNIT,
+                                  amp_gain=0.998, amp_offset_v=0.7e-3)
+    cal = np.full(1024, 128)
+    cal[0], cal[1023] = 128 - 37, 128 + 21
+    swept = model.sweep(tmp_path, "held", parameters,
+                        [(0, 128), (1023, 128), (0, cal[0]), (1023, cal[1023])], osdi)
+    untrimmed = np.zeros(1024)
+    untrimmed[0], untrimmed[1023] = swept[0], swept[1]
+    assert model.held_ends(untrimmed, cal, parameters) == pytest.approx(swept[2:], abs=1e-9)
+
+
 def test_endpoint_inl_refuses_a_falling_line():
     with pytest.raises(model.BenchError, match="falls"):
         model.endpoint_inl([0.3, 0.2], [0, 1023], 0.3, 0.2)

@@ -30,7 +30,10 @@ from the first tenths of a volt of supply until the supply detector has
 tripped and a tap is selected, and then lets go of the output, the output
 amplifier and the tap buses in that order on one slow ramp, so VOUT stays at
 most 50 mV above the reset output while the supply or the host logic comes
-up, on a fast or a slow supply ramp, at every locked corner.
+up, on a fast or a slow supply ramp, at every locked corner. The same hold
+serves power-down: with pd high the logic opens every select, the analog
+opens its bias input and turns every mirror off, and on release the hold
+waits until the cal-DAC's reference is back in range before it lets go.
 
 | cell | function |
 |---|---|
@@ -38,13 +41,13 @@ up, on a fast or a slow supply ramp, at every locked corner.
 | `cells/crudac_coarse.sp` | 32-unit coarse string, one transmission gate and inverter per tap |
 | `cells/crudac_tapbuf.sp` | tap buffer, PMOS-input folded two-stage Miller follower |
 | `cells/crudac_fine.sp` | 32-unit fine string, binary tree and node-32 switch |
-| `cells/crudac_vtoi.sp` | V-to-I forcing the reference span across 64 resistor units |
+| `cells/crudac_vtoi.sp` | V-to-I forcing the reference span across 64 resistor units, with the cal reference's range comparator and fast sink |
 | `cells/crudac_caldac.sp` | 8-bit binary PMOS cal-DAC with half-scale sink, each cell one unit pair multiplied by m |
 | `cells/crudac_outamp.sp` | output amplifier with the one-unit feedback resistor |
-| `cells/crudac_bias.sp` | 10 uA input diode and 5 uA sinks for each amplifier |
-| `cells/crudac_hold.sp` | supply detector, idle detector and output hold at power-up |
+| `cells/crudac_bias.sp` | 10 uA input diode, 5 uA sinks for each amplifier, and the power-down input switch and pull-ups |
+| `cells/crudac_hold.sp` | supply detector, idle detector and output hold at power-up and in power-down |
 | `cells/crudac_analog.sp` | top level, wiring only |
-| `rtl/crudac_logic.sv` | decode, knot store, interpolation, double register |
+| `rtl/crudac_logic.sv` | decode, knot store, interpolation, double register, power-down gating, clock gates |
 | `rtl/crudac_cosim.sv` | packed-port wrapper for d_cosim through Verilator |
 | `model/crudac_model.va` | Verilog-A model of crudac_analog from one part's readings |
 | `layout/core.tcl`, `layout/tapbuf.tcl` | Magic Tcl drawing of the core with the kit's device generators |
@@ -220,7 +223,8 @@ where a picture in `doc/` is named.
 | `make corners` | runs every deck bench of `signoff/crudac.toml` at every locked corner and prints one table (`build/corners/table.txt`) |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` and prints one table (`build/crossed/table.txt`) |
 | `make offset-budget` | runs the tap buffer's offset budget by device at every locked and crossed corner and buffer_offset at the locked corners, and writes `doc/offset_budget.rst` (`RUN=NAME` names the run) |
-| `make mc SEEDS=20` | runs part, buffer_offset and cal_step over seeds 1 to 20 at tt and seeds 1 to 5 at each other locked corner, prints each seed's figures and their spread, and redraws `doc/mc_inl.png` |
+| `make mc SEEDS=20` | runs part, buffer_offset and cal_step over seeds 1 to 20 at tt and seeds 1 to 5 at each other locked corner, prints each seed's figures and their spread, redraws `doc/mc_inl.png`, and records offset and gain error over the seeds at tt, 1.8 V, -40 and 105 C (`build/mc/temperature.txt`) |
+| `make glitch` | runs the glitch bench at tt (major carries 511 to 512 and 31 to 32, both ways) and prints the impulses |
 | `make layout-png` | redraws `doc/core_layout.png` from the GDS |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/crudac_model.osdi` (part of `make all`; the model bench compiles its own copy in each run) |
 | `make trim SEED=7` | runs the model bench at tt over seeds 1 to SEED (signoff draws seeds from 1), then prints the knots of seed SEED with its INL and DNL before and after trim and leaves `build/trim_seed7.png` |
@@ -296,7 +300,7 @@ CPU-minutes; neither runs in CI.
 | `model/` | Verilog-A model of crudac_analog |
 | `trim/` | final-test trim and the wrdata reader (Python package) |
 | `benches/` | ngspice decks, the part deck writer, the model bench, the logic benches and the post scripts |
-| `flow/` | OpenROAD flow settings, constraints and sign-off timing script of the logic |
+| `flow/` | OpenROAD flow settings, constraints, sign-off timing and power script of the logic, and the power note `flow/power.md` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests and planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, failure notes, corner table, plots and their scripts |
