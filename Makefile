@@ -221,8 +221,14 @@ flow:
 RUN     ?= local
 RUN_DIR ?= build/signoff/crudac
 
-datasheet: $(RUN_DIR)/spec/values.csv
-	$(PYTHON) doc/datasheet.py --run $(RUN) --from $(RUN_DIR) --out doc
+GLITCH_RUN ?= $(RUN)
+
+datasheet: $(RUN_DIR)/spec/values.csv $(GLITCH_DIR)/run/spec/glitch/tt/post.log
+	$(PYTHON) doc/datasheet.py --run $(RUN) --from $(RUN_DIR) --out doc \
+		--glitch-run $(GLITCH_RUN) --glitch-from $(GLITCH_DIR)/run
+
+$(GLITCH_DIR)/run/spec/glitch/tt/post.log:
+	$(MAKE) glitch
 
 build/signoff/crudac/spec/values.csv:
 	$(MAKE) signoff

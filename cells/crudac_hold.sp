@@ -73,16 +73,17 @@ XPC2   vdd     idle_n  vdd     vdd     sky130_fd_pr__pfet_01v8 w=2     l=2    nf
 *==============================================================================
 * hold, low until ready and a tap selected
 *==============================================================================
-* any fault pulls hold_n low at once: a low supply, no tap, power-down, or
-* a cal reference out of range
+* any fault pulls hold_n low at once: a low supply, no tap or power-down
 XNH0   hold_n  slow_n  vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XNH1   hold_n  idle_n  vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XNH2   hold_n  pd      vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-XNH3   hold_n  busy    vss     vss     sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-* starved pull-up, a copy of the reference
+* starved pull-up, a copy of the reference, stopped while the cal reference
+* is out of range. busy only stops the ramp: as a pull-down beside the
+* others it stopped gmin stepping at ss, -40 C.
 XPH2   mid0    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1     l=4    nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPH0   mid1    slow_n  mid0    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-XPH1   hold_n  idle_n  mid1    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XPH3   mid2    busy    mid1    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XPH1   hold_n  idle_n  mid2    vdd     sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 * release ramp, about 0.4 V/us, lets go of VOUT, then the amplifier, then the buses
 XNC0   vss     hold_n  vss     vss     sky130_fd_pr__nfet_01v8 w=10    l=15   nf=1   ad=2.9     as=2.9     pd=20.58   ps=20.58
 

@@ -360,6 +360,13 @@ def write(args):
     plot_cal_step(found["cal_step"], out / "datasheet_cal_step.png")
     plot_wakeup(folder, out / "datasheet_wakeup.png")
     plot_noise(folder, args.run, out)
+    glitch_log = Path(args.glitch_from) / "spec" / "glitch" / "tt" / "post.log"
+    glitch = {name: printed_figure(glitch_log, name) for name in
+              ("glitch_511_nvs", "peak_511_mv", "glitch_31_nvs", "peak_31_mv")}
+    offset = {"offset_mean": typical(found["offset_error"]),
+              "offset_sigma": typical(found["offset_error_sigma"]),
+              "gain_mean": typical(found["gain_error"]),
+              "gain_sigma": typical(found["gain_error_sigma"])}
     wake = max(value for _, value, _, _ in found["wakeup_time"])
     standby = typical(found["pd_supply_current"])
     noise = {name: typical(found[name]) for name in
@@ -380,7 +387,8 @@ def write(args):
                            seed_count=len(parts), settling=settling,
                            overshoot=overshoot * 1e3,
                            within=sum(value <= 0.75 for value in trimmed),
-                           wake=wake, standby=standby, **noise)
+                           wake=wake, standby=standby, glitch_run=args.glitch_run,
+                           **noise, **glitch, **offset)
     (out / "datasheet.rst").write_text(text)
 
 
@@ -547,6 +555,19 @@ percent of the noise power at 10 kHz. A supply ripple is rejected by
 
 .. image:: datasheet_psrr.png
 
+With the knots held from final test, the output at code 0 sits
+{offset_mean:.2f} mV above VREFL on average over the 20 tt parts (sigma
+{offset_sigma:.2f} mV), and the span from code 0 to 1023 is
+{gain_mean:.2f} LSB longer than 1023 ideal LSB (sigma {gain_sigma:.2f} LSB).
+The trim corrects end-point INL, so both errors stay as they are; their
+drift to the corners is in section 5.
+
+At the major carries the glitch impulse, the area of VOUT's excursion from
+its final value over 1 us after the update edge, is {glitch_511_nvs:.2f} nV s
+at 511 to 512 (peak {peak_511_mv:.1f} mV) and {glitch_31_nvs:.2f} nV s at 31
+to 32 (peak {peak_31_mv:.1f} mV), the worse direction of each, at tt with
+the knots at zero (run {glitch_run}, `make glitch`).
+
 8. Power-down
 =============
 
@@ -588,6 +609,8 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--from", dest="source", required=True)
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--glitch-run", required=True)
+    parser.add_argument("--glitch-from", required=True)
     args = parser.parse_args(argv[1:])
     try:
         write(args)

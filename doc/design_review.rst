@@ -366,9 +366,10 @@ the run that covers it.
    * - 39
      - The logic draws 3.3 mW at 50 MHz.
      - serious (product)
-     - Planned with the power-down mode: a gated knot clock and the host's
-       activities in the power report.
-     - Runs now: ``flow.power_uw`` is printed; no row bounds it yet.
+     - Every register is clocked through the kit's clock gates, the read
+       mux sees the address only on a read, and the power report takes the
+       host's activities (finding 48).
+     - Runs now: ``flow_power``, at most 0.5 mW.
    * - 42
      - Every redraw draws new parts, and a 20-sample sigma has a 16 %
        standard error, so a margin row that passes on one draw can fail on
@@ -411,6 +412,19 @@ the run that covers it.
      - Runs now: ``wakeup_time`` and ``wakeup_peak`` at every corner, and
        the power-up bench's cases with pd held through the ramp and
        released before the detector trips.
+   * - 48
+     - Clock gating alone leaves about 2.6 mW, since the code and address
+       inputs toggle into the decode, the knot muxes, the multiplier and the
+       read mux, and OpenSTA takes a gated clock at its enable's default
+       duty of 0.5.
+     - serious
+     - The decode sees the code pins only while code_load is high, the read
+       mux only while knot_re is high (a registered read of one cycle), every
+       register sits behind a clock gate of its own enable, and the power
+       script sets the activities and duties of the host's use, which
+       ``flow/power.md`` states beside the figure.
+     - Runs now: ``flow_power`` with the activities printed; the flow bench
+       fails when an input port has no activity or a clock gate is untimed.
    * - 49
      - Offset and gain drift over 20 seeds would need two more conditions a
        part, about 67 CPU-minutes.

@@ -448,6 +448,13 @@ crudac failures
    so the part deck sets that transient to 100 us (optran): both ss_cold
    seeds then returned to state 0 within 0.04 and 0.37 uV (scratch model
    run at ss_cold, seeds 1 and 2, on the work tree of this change).
+   Run CI-18 then showed the same fallback in the three loop benches at
+   ss_cold, and the whole run took 268.7 CPU-minutes. With busy pulling
+   hold_n down beside the other faults, Newton flipped the whole hold with
+   each swing of the comparator; a probe run without that pull-down
+   converged by gmin stepping. busy now stops the hold's release ramp, as a
+   series device in its starved pull-up, and the hold still stays on until
+   the cal reference is in range.
 
 6. Layout
 =========
@@ -560,3 +567,12 @@ crudac failures
    it, so the flow's thread count from nproc was 1 in run CI-11 and its
    detailed routing alone took over 12 minutes. The count now ignores that
    variable, up to four threads.
+
+7.6 Clock power of the gated logic
+   With one clock gate a knot straight off the clock, the routed logic read
+   507.7 uW at 50 MHz under the host's activities, 165.4 uW of it clock:
+   five clkbuf_16 drove the 36 gates (flow run LP-1). Behind one store gate
+   for the knots it read 501.5 uW, because latency balancing put eight
+   clkbuf_16 on the free-running branch (LP-2). With the clock tree built of
+   clkbuf_4 alone it reads 424.5 uW, 53.4 uW of it clock (LP-3), against
+   3312 uW before the gates, the registered read and the host's activities.

@@ -45,7 +45,8 @@ def test_unmeasured_row_says_so():
 
 def test_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["datasheet.py", "--run", "R-9", "--from", str(tmp_path / "crudac"),
-                           "--out", str(tmp_path)]) == 1
+                           "--out", str(tmp_path), "--glitch-run", "G-9",
+                           "--glitch-from", str(tmp_path / "glitch")]) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
 
 
