@@ -546,17 +546,19 @@ shown below.
 
 At code 512 and tt the output noise density is {noise_1k:.0f} nV/rtHz at
 1 kHz and {noise_10k:.0f} nV/rtHz at 10 kHz, and the noise from 0.1 to 10 Hz
-is {noise_lf:.1f} uV rms. Most of the low-frequency noise is the flicker
-noise of the output amplifier's folded sinks; the poly resistors give a few
-percent of the noise power at 10 kHz. A supply ripple is rejected by
+is {noise_lf:.1f} uV rms. In scratch runs of the noise bench at tt that
+printed every device's contribution, the flicker noise of the output
+amplifier's folded sinks gave 75 % of the noise power at 1 kHz, and the
+poly resistors, nearly all of it the coarse string, 3 % at 10 kHz. A supply
+ripple is rejected by
 {psrr_1k:.1f} dB at 1 kHz and {psrr_100k:.1f} dB at 100 kHz.
 
 .. image:: datasheet_noise.png
 
 .. image:: datasheet_psrr.png
 
-With the knots held from final test, the output at code 0 sits
-{offset_mean:.2f} mV above VREFL on average over the 20 tt parts (sigma
+With the knots held from final test, the output at code 0 lies
+{offset_mean:+.2f} mV from VREFL on average over the 20 tt parts (sigma
 {offset_sigma:.2f} mV), and the span from code 0 to 1023 is
 {gain_mean:.2f} LSB longer than 1023 ideal LSB (sigma {gain_sigma:.2f} LSB).
 The trim corrects end-point INL, so both errors stay as they are; their
@@ -581,7 +583,8 @@ vdd, so no block carries current, and the hold pulls VOUT to ground as it
 does at power-up. The references then carry the string's own current
 alone.
 
-On release, the bias and the V-to-I return within about 1 us. A copy of
+On release, the bias and the V-to-I return within about 1 us (scratch run
+at tt with the internal nodes saved). A copy of
 eight cal-DAC units is compared with 90 % of their share of the span
 current, and until it carries that current a fast sink draws the units'
 gates down and the hold stays on. The hold then lets go of VOUT, the output

@@ -56,99 +56,125 @@ waits until the cal-DAC's reference is back in range before it lets go.
 
 Every row of the locked limits and the project's own rows are listed below
 with their worst figure and corner, the figures at the other corners, and
-their status. The figures come from run CI-16, `.ci/run` on a clean clone of
-commit 34193f4 with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac),
-and are taken from its `spec/values.csv` files. Run CI-17, on a clean clone
-of commit d67d318, which adds the row offset_drift, gave the same figures in
-every other row and SIGNOFF PASS on both configurations; the datasheet is
-written from it. Corners are tt (1.8 V,
-27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C) and ff_hot (1.9 V,
-105 C). The drawn core (coarse string, tap switches and both tap buffers)
-is extracted from its layout in every row whose bench simulates it, and the
-other blocks are simulated from their schematics with estimated wire loads,
-which signoff reports as a schematic netlist. Model rows come from the
-Verilog-A model built from each part's own transistor readings (section 3).
-The crossed corners are in `doc/corners.rst`.
+their status. The figures come from run CI-19, `.ci/run` on a clean clone of
+commit 318d1ac with an empty HOME (SIGNOFF PASS core, SIGNOFF PASS crudac,
+all five planted faults caught), and are taken from its `spec/values.csv`
+files. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+105 C) and ff_hot (1.9 V, 105 C). The drawn core (coarse string, tap
+switches and both tap buffers) is extracted from its layout in every row
+whose bench simulates it, and the other blocks are simulated from their
+schematics with estimated wire loads, which signoff reports as a schematic
+netlist. Model rows come from the Verilog-A model built from each part's
+own transistor readings (section 3). The crossed corners are in
+`doc/corners.rst`.
 
 | row | limit | worst figure | other corners | status |
 |---|---|---|---|---|
 | inl_trimmed_yield | at least 0.9 | 1.0 (20 of 20 seeds within 0.75 LSB), tt | (tt only) | met |
-| inl_trimmed | at most 1.5 LSB | 0.273 LSB, ss_cold seed 2 | tt 0.127, ss_hot 0.216, ff_hot 0.257 | met |
-| inl_trimmed_stretch | at most 0.5 LSB | 0.273 LSB, ss_cold seed 2 | tt 0.127, ss_hot 0.216, ff_hot 0.257 | met (stretch) |
-| inl_untrimmed | reported | 3.264 LSB, ss_cold | tt 3.166, ss_hot 3.081, ff_hot 2.998 | reported |
-| dnl_kept | at most 0.15 LSB | 0.1163 LSB, ff_hot | tt 0.1105, ss_cold 0.1112, ss_hot 0.1118 | met |
-| model_agreement | at most 0.2 LSB | 0.116 LSB, ff_hot | tt 0.067, ss_cold 0.080, ss_hot 0.090 | met |
-| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0662 LSB, tt | (tt only) | met |
-| dnl_kept_msb (project row) | at most 0.15 LSB | 0.1105 LSB, tt | (tt only, seeds 1 and 2) | met |
-| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.925 mV, ss_cold | tt 0.909, ss_hot 0.906, ff_hot 0.892 | met |
-| buffer_offset_margin (project row) | sigma at most 1.4 mV, 20 seeds | 0.925 mV, ss_cold | tt 0.909, ss_hot 0.906, ff_hot 0.892 | met |
-| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 0.909 mV, tt | (tt only) | met |
-| cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.61, ff_hot 63.13 | met |
-| settling | at most 4 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.209 | met |
-| settling_stretch | at most 2 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.209 | met (stretch) |
-| supply_current | at most 300 uA | 179.4 uA, tt | (tt only) | met |
-| function_typ | at most 1 LSB | 0.0518 LSB, tt | (tt only) | met |
-| function_corners | at most 1 LSB | 0.1067 LSB, ff_hot | tt 0.0508, ss_cold 0.0357, ss_hot 0.0741 | met |
-| tapbuf_phase_margin | at least 45 deg | 58.51 deg, ff_hot | tt 69.28, ss_cold 80.12, ss_hot 72.57 | met |
-| outamp_phase_margin | at least 45 deg | 70.08 deg, ff_hot | tt 79.23, ss_cold 88.05, ss_hot 80.87 | met |
-| vtoi_phase_margin | at least 45 deg | 68.12 deg, ff_hot | tt 74.13, ss_cold 81.02, ss_hot 70.21 | met |
-| powerup_peak (project row) | at most 0.25 V | 0.2346 V, ff_hot | tt 0.2332, ss_cold 0.2288, ss_hot 0.2343 | met |
-| offset_drift (project row) | -0.15 to 0.15 mV, every part | -0.106 mV, ss_cold seed 2 (CI-17) | ss_hot 0.063, ff_hot 0.082 (CI-17) | met |
-| logic_failures | 0 | 0 of 443537 checks | (RTL) | met |
+| inl_trimmed | at most 1.5 LSB | 0.173 LSB, ss_cold seed 4 | tt 0.158, ss_hot 0.150, ff_hot 0.150 | met |
+| inl_trimmed_stretch | at most 0.5 LSB | 0.173 LSB, ss_cold seed 4 | tt 0.158, ss_hot 0.150, ff_hot 0.150 | met (stretch) |
+| inl_untrimmed | reported | 3.311 LSB, ss_hot | tt 3.192, ss_cold 3.232, ff_hot 3.178 | reported |
+| dnl_kept | at most 0.15 LSB | 0.0968 LSB, ff_hot | tt 0.0931, ss_cold 0.0891, ss_hot 0.0921 | met |
+| model_agreement | at most 0.2 LSB | 0.0996 LSB, ff_hot | tt 0.060, ss_cold 0.060, ss_hot 0.079 | met |
+| agree_trim_lsb (project row) | at most 0.2 LSB | 0.0592 LSB, tt | (tt only) | met |
+| dnl_kept_msb (project row) | at most 0.15 LSB | 0.0931 LSB, tt | (tt only, seeds 1 and 2) | met |
+| buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.076 mV, ss_cold | tt 1.033, ss_hot 0.996, ff_hot 1.002 | met |
+| buffer_offset_margin (project row) | sigma at most 1.4 mV, 20 seeds | 1.076 mV, ss_cold | tt 1.033, ss_hot 0.996, ff_hot 1.002 | met |
+| core_buffer_offset_sigma | sigma at most 2 mV, 20 seeds | 1.033 mV, tt | (tt only) | met |
+| cal_step | 50 to 75 uV | 61.17 uV, ss_cold | tt 62.37, ss_hot 62.60, ff_hot 62.80 | met |
+| settling | at most 4 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.212 | met |
+| settling_stretch | at most 2 us | 1.371 us, ss_hot | tt 1.239, ss_cold 1.132, ff_hot 1.212 | met (stretch) |
+| supply_current | at most 300 uA | 179.8 uA, tt | (tt only) | met |
+| function_typ | at most 1 LSB | 0.0523 LSB, tt | (tt only) | met |
+| function_corners | at most 1 LSB | 0.1066 LSB, ff_hot | tt 0.0510, ss_cold 0.0327, ss_hot 0.0693 | met |
+| tapbuf_phase_margin | at least 45 deg | 58.44 deg, ff_hot | tt 69.28, ss_cold 80.12, ss_hot 72.56 | met |
+| outamp_phase_margin | at least 45 deg | 70.16 deg, ff_hot | tt 79.42, ss_cold 88.28, ss_hot 81.11 | met |
+| vtoi_phase_margin | at least 45 deg | 68.16 deg, ff_hot | tt 74.12, ss_cold 81.02, ss_hot 70.21 | met |
+| powerup_peak (project row) | at most 0.25 V | 0.2324 V, ff_hot | tt 0.2261, ss_cold 0.2080, ss_hot 0.2225 | met |
+| offset_drift (project row) | -0.15 to 0.15 mV, every part | 0.044 mV, ff_hot seed 5 | ss_cold 0.042, ss_hot 0.031 | met |
+| pd_supply_current (project row) | at most 1 uA at tt | 0.580 uA, tt | (tt only) | met |
+| pd_supply_current_corners (project row) | reported | 2.273 uA, ff_hot | tt 0.580, ss_cold 0.526, ss_hot 0.843 | reported |
+| pd_reference_current (project row) | at most 12 uA | 10.88 uA, ff_hot | tt 9.72, ss_cold 8.80, ss_hot 8.19 | met |
+| pd_vout (project row) | at most 10 mV | 0.0081 mV, ss_cold | tt 0.0049, ss_hot 0.0038, ff_hot 0.0024 | met |
+| wakeup_time (project row) | at most 10 us | 7.106 us, ss_hot | tt 6.891, ss_cold 6.946, ff_hot 6.378 | met |
+| wakeup_peak (project row) | at most 50 mV | 14.32 mV, ff_hot | tt 12.42, ss_cold 9.10, ss_hot 8.22 | met |
+| noise_1k (project row) | reported | 205.8 nV/rtHz, tt | ss_cold 199.0, ss_hot 189.8, ff_hot 196.2 | reported |
+| noise_10k (project row) | reported | 88.66 nV/rtHz, ff_hot | tt 88.62, ss_cold 83.09, ss_hot 87.06 | reported |
+| noise_lf, 0.1 to 10 Hz (project row) | reported | 9.12 uV rms, tt | ss_cold 8.86, ss_hot 8.31, ff_hot 8.62 | reported |
+| noise_wide, 1 Hz to 1 MHz (project row) | reported | 62.5 uV rms, ff_hot | tt 56.6, ss_cold 49.1, ss_hot 61.8 | reported |
+| noise_rf_10k (project row) | reported | 5.16 nV/rtHz, ss_hot | tt 4.23, ss_cold 3.91, ff_hot 4.48 | reported |
+| psrr_1k (project row) | reported | 53.28 dB, ss_cold (least) | tt 54.36, ss_hot 55.01, ff_hot 54.93 | reported |
+| psrr_100k (project row) | reported | 56.39 dB, ss_cold (least) | tt 56.95, ss_hot 57.92, ff_hot 56.87 | reported |
+| offset_error, mean and sigma of 20 (project rows) | reported | -0.011 mV mean, 1.612 mV sigma, tt | (tt only) | reported |
+| gain_error, mean and sigma of 20 (project rows) | reported | 0.550 LSB mean, 0.144 LSB sigma, tt | (tt only) | reported |
+| offset_error_drift (project row) | reported | -0.800 mV, ff_hot seed 1 | ss_cold 0.596, ss_hot 0.034 | reported |
+| gain_error_drift (project row) | reported | 0.312 LSB, ss_cold seed 5 | ss_hot 0.013, ff_hot 0.148 | reported |
+| logic_failures | 0 | 0 of 533642 checks | (RTL) | met |
 | logic_reset_unknowns | 0 | 0 | (RTL) | met |
 | flow_violations | 0 | 0 | | met |
-| flow_setup_slack | at least 0 ns | 0.9248 ns, ss_100C_1v60 | | met |
-| flow_hold_slack | at least 0 ns | 0.2877 ns, ff_n40C_1v95 | | met |
+| flow_setup_slack | at least 0 ns | 1.468 ns, ss_100C_1v60 | | met |
+| flow_hold_slack | at least 0 ns | 0.2994 ns, ff_n40C_1v95 | | met |
 | flow_period | at most 20 ns | 20 ns | | met |
+| flow_power (project row) | at most 500 uW | 424.5 uW, tt_025C_1v80 | | met |
 
 Model rows with five samples read seeds 1 to 5 at each corner; the yield
-reads seeds 1 to 20 at tt. The tap buffers were enlarged from a budget by
-device (`doc/offset_budget.rst`, run OB-1), which set their offset
-difference at 0.87 mV sigma and found the drift of that difference in the
-PMOS mirror and the folded sinks. A margin row is added only once a second
-draw of samples holds it as well, since a 20-seed sigma has a standard
-error of about 16 % and every redraw moves the draw. The second draws are
-`signoff sim signoff/crudac.toml BENCH --seed 2` on the work tree of commit
-34193f4: buffer_offset over seeds 20001 to 20020 (run SD-3) and the model
-bench over parts 20001 to 20005 at ss_cold, ss_hot and ff_hot (run SD-4).
-Runs SD-1 and SD-2 were the same commands on commit 1ef9cfb, before the
-mirror's dummy fingers moved every draw. Their figures are below, beside
-CI-16's.
+and the offset and gain error read seeds 1 to 20 at tt. The power-down
+bench adds devices to crudac_bias ahead of the core in the netlist, and
+ngspice draws mismatch device by device in parse order, so every mismatch
+sample of CI-19 is a new draw against CI-16's (buffer_offset 0.892 to
+0.925 mV, the largest drift of the offset difference 0.106 mV, held INL
+0.273 LSB at most there; the second draws SD-3 and SD-4 on commit 34193f4
+read 0.907 to 0.954 mV, 0.081 mV and 0.301 LSB). CI-19's buffer_offset of
+0.996 to 1.076 mV lies within about one standard error (16 % for 20 seeds)
+of those draws, and every margin row holds on it. Settling, the phase
+margins and cal_step at tt, ss_cold and ss_hot read the same as CI-16
+within 0.3 %, and supply_current is 0.4 uA higher (the comparator's
+0.45 uA). cal_step at ff_hot reads 62.80 against 63.13 uV (-0.5 %); the
+off-state leakage at 105 C of the two new switches on ical is the likely
+cause, which no run here separated.
 
-| figure | CI-16 (seeds 1 to 20, parts 1 to 5) | second draw, SD-3 and SD-4 | SD-1 and SD-2, before the dummies |
-|---|---|---|---|
-| buffer_offset sigma | 0.892 to 0.925 mV | 0.907 to 0.954 mV | 0.814 to 0.888 mV |
-| largest drift of the offset difference, 27 C, 1.8 V to the corner | 0.106 mV, ss_cold part 2 | 0.081 mV, ss_cold part 20005 | 0.169 mV, ss_cold part 20003 |
-| held INL at the corners | 0.273 LSB, ss_cold | 0.301 LSB, ss_cold | 0.424 LSB, ff_hot |
-| dnl_kept | 0.116 LSB, ff_hot | 0.109 LSB, ff_hot | 0.131 LSB, ss_cold |
+The power-down rows come from the bench `pdown` (whole circuit with the
+logic): code 512, pd high for 4 us, updates to codes 0, 1023 and 512 in
+power-down, and release. The supply current is averaged 3 to 4 us after pd
+rises, while it still decays, so it bounds the settled current. The
+planted fault fault_pd_selects, which leaves the selects as they were in
+power-down, draws 241 uA from the references at code 0 and 611 uA at code
+1023 at tt (scratch run of the fault's patch on a copy), and fails
+pd_reference_current in CI-19. Noise and PSRR come from the bench `noise`
+at code 512 (.noise on the whole analog circuit with the extracted core;
+PSRR from the same analysis' supply gain). Against the baseline measured
+before this work at tt (229 nV/rtHz at 1 kHz, 96 nV/rtHz at 10 kHz, 57 uV
+rms from 1 Hz to 1 MHz, PSRR 52.7 dB at 1 kHz and 54.9 dB at 100 kHz), CI-19
+reads 205.8 and 88.6 nV/rtHz, 56.6 uV rms, 54.4 and 57.0 dB. The glitch
+impulse at the major carries (`make glitch`, not in CI) is given in the
+datasheet with its run.
 
-buffer_offset_margin and offset_drift (the drift row, at most 0.15 mV on
-every part at ss_cold, ss_hot and ff_hot) hold on both draws of the final
-layout and are rows. The drift row was held back after SD-2, whose part
-20003 drifted by 0.169 mV at ss_cold (0.129 and 0.157 mV at ss_hot and
-ff_hot); its margin is about two sigma of the part-to-part spread, so a
-later redraw can miss it on one part (crudac failures 2.14).
+All five planted faults are caught in CI-19: R_vi drawn as 32 units fails
+cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
+dnl_kept_msb, the interpolation shifted by 4 fails logic_failures,
+fault_pd_selects fails pd_reference_current, and tap 7 wired to the even bus
+fails the core's LVS. The core passes Magic's and KLayout's DRC with no
+error and matches its schematic in LVS (SIGNOFF PASS core).
 
-The flow prints the logic's power at 50 MHz beside supply_current, on the
-host's digital supply with the inputs toggling once in ten cycles: 3312 uW
-in CI-16.
-
-All four planted faults are caught in the same runs: R_vi drawn as 32 units
-fails cal_step, the cal-DAC MSB drawn with the weight of bit 6 fails
-dnl_kept_msb, the interpolation shifted by 4 fails logic_failures, and tap
-7 wired to the even bus fails the core's LVS. The core passes Magic's and
-KLayout's DRC with no error and matches its schematic in LVS (SIGNOFF PASS
-core).
-
-The trimmed INL of the 20 seeds at tt in run CI-16 is given below, in LSB at
+The trimmed INL of the 20 seeds at tt in run CI-19 is given below, in LSB at
 27 C and 1.8 V (model).
 
 | seeds | trimmed INL |
 |---|---|
-| 1 to 5 | 0.124, 0.127, 0.124, 0.108, 0.122 |
-| 6 to 10 | 0.111, 0.126, 0.124, 0.122, 0.132 |
-| 11 to 15 | 0.135, 0.126, 0.134, 0.124, 0.129 |
-| 16 to 20 | 0.122, 0.119, 0.144, 0.128, 0.144 |
+| 1 to 5 | 0.125, 0.122, 0.110, 0.117, 0.158 |
+| 6 to 10 | 0.123, 0.130, 0.121, 0.118, 0.113 |
+| 11 to 15 | 0.140, 0.123, 0.124, 0.132, 0.116 |
+| 16 to 20 | 0.135, 0.125, 0.125, 0.121, 0.122 |
+
+The logic's power at 50 MHz (flow_power) is taken at tt_025C_1v80 with the
+activities of the host's use that `flow/power.md` states: 424.5 uW in CI-19
+(361.3 uW combinational, 9.8 uW sequential, 53.4 uW clock), against
+3312 uW in CI-16 before the clock gates, the registered read and the host's
+activities. Every clock gate's enable is timed at both corners (worst setup
+slack 13.24 ns, hold 3.14 ns).
+
+The datasheet, `doc/datasheet.rst`, is written from run CI-19 and the
+glitch run GL-1 (`make glitch` on the clean clone of CI-19).
 
 The untrimmed linearity of one part also comes from the part deck through
 `make mc`. Run MC-3 (`make mc SEEDS=20 CORES=5` on a clean clone of commit
@@ -230,7 +256,7 @@ where a picture in `doc/` is named.
 | `make trim SEED=7` | runs the model bench at tt over seeds 1 to SEED (signoff draws seeds from 1), then prints the knots of seed SEED with its INL and DNL before and after trim and leaves `build/trim_seed7.png` |
 | `make logic` | runs the logic's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on crudac_logic and its sign-off timing |
-| `make datasheet RUN=NAME` | writes `doc/datasheet.rst` and its plots from the sign-off run in `build/signoff` (`RUN_DIR` names another), and runs the whole sign-off first where none is there |
+| `make datasheet RUN=NAME` | writes `doc/datasheet.rst` and its plots from the sign-off run in `build/signoff` (`RUN_DIR` names another) and the glitch run in `build/glitch` (`GLITCH_RUN` names it), and runs the whole sign-off or `make glitch` first where none is there |
 | `make test` | Python tests, then `signoff run` on both configurations in `signoff/` at once |
 
 `CORES=N` sets the parallel simulations of the sweeps (2 by default).
@@ -256,39 +282,53 @@ The Python packages are numpy, scipy, pytest and matplotlib, installed from
 PyPI by `.ci/run`.
 
 `.ci/run` prints a time stamp at each serial step and runs both
-configurations at once. Run CI-16 took 1728 s on 8 cores with nothing
-beside it: the system and Python packages took 6 s, the build 14 s, and
-`make test` the rest (the Python tests 8 s, the core's configuration about
-2 minutes beside the whole circuit's, whose spec check took 1419 s and its
-faults 279 s). Its user and system time was 167.6 CPU-minutes. The minutes
-of each bench in that run, taken from the time between each run's command
-or deck file and its log (one thread a run, the flow up to four), are
-listed below. They are wall minutes of runs that share the machine, so
-they add up to more than the run's CPU time. Run CI-17 ran the same
-simulations and took 2081 s and 199.4 CPU-minutes, with each bench 10 to
-40 % slower on an otherwise idle machine, so the CPU time of one run varies
-by about a fifth from run to run. Run CI-15 (commit d856d2c,
-before the mirror's dummy fingers) took 2301 s and 179.9 CPU-minutes with
-run X-7 beside it.
+configurations at once. Run CI-19 (commit 318d1ac) took 3072 s on 8 cores
+with nothing beside it: the system and Python packages took 6 s, the build
+26 s, and `make test` the rest (the Python tests 14 s, the core's
+configuration about 2.5 minutes beside the whole circuit's, whose spec
+check took 2612 s and its faults 406 s). Its user and system time was
+246.2 + 4.6 = 250.8 CPU-minutes, over the aim of 200 CPU-minutes and
+30 minutes; signoff/pending lists it. Run CI-18 (commit 6387b82) took
+2940 s and 268.7 CPU-minutes and failed fault_pd_selects, whose copy kept
+the unpatched co-simulation library (the fault now rebuilds it), with three
+loop benches and two model parts at ss_cold falling back to ngspice's
+transient operating point (crudac failures 5.13). Run CI-16 took 1728 s and 167.6 CPU-minutes and run CI-17,
+the same simulations, 2081 s and 199.4 CPU-minutes. The minutes of each
+bench, taken from the time between each run's command or deck file and its
+log (one thread a run, the flow up to four), are listed below for CI-19
+and CI-16. They are wall minutes of runs that share the machine, so they
+add up to more than the run's CPU time.
 
-| bench | runs | minutes |
-|---|---|---|
-| model (35 parts) | 35 | 90.5 |
-| buffer_offset (both of its rows) | 80 | 15.9 |
-| step | 4 | 9.7 |
-| fault_cal_msb (model, 2 parts) | 2 | 8.6 |
-| core_offset (core configuration) | 20 | 7.9 |
-| flow | 1 | 7.3 minutes on 4 threads (19.5 CPU-minutes in run F-1) |
-| powerup | 4 | 5.8 |
-| typ | 1 | 5.4 |
-| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 11.1 |
-| cal_step and rvi_32_units | 8 | 1.2 |
-| supply, logic and fault_shift4 | 3 | 0.9 |
+| bench | runs | CI-19 minutes | CI-16 minutes |
+|---|---|---|---|
+| model (35 parts) | 35 | 129.5 | 90.5 |
+| powerup (two power-down cases added) | 4 | 28.5 | 5.8 |
+| buffer_offset (both of its rows) | 80 | 25.0 | 15.9 |
+| flow | 1 | 19.8 on 4 threads | 7.3 on 4 threads |
+| step | 4 | 13.7 | 9.7 |
+| core_offset (core configuration) | 20 | 11.6 | 7.9 |
+| typ | 1 | 9.5 | 5.4 |
+| pdown (new) | 4 | 6.6 | |
+| fault_pd_selects (new, pdown) | 4 | 6.0 | |
+| noise (new) | 4 | 4.9 | |
+| outamp_loop, tapbuf_loop, vtoi_loop | 12 | 14.2 | 11.1 |
+| cal_step and rvi_32_units | 8 | 2.5 | 1.2 |
+| supply, logic and fault_shift4 | 3 | 1.5 | 0.9 |
+| fault_cal_msb (model, 2 parts) | 2 | not read | 8.6 |
 
-The new row buffer_offset_margin reads the runs of buffer_offset_sigma and
-adds no simulation. `make offset-budget` (run OB-1, `CORES=6`) took 10.6
-minutes and 51.9 CPU-minutes, and `make crossed` (run X-7) 70.0
-CPU-minutes; neither runs in CI.
+The new benches (pdown, its fault, noise, and the power-up bench's two
+power-down cases, about 50 s a corner in a scratch run at tt) came to about
+21 wall minutes in CI-19, against 15 CPU-minutes aimed at. Every bench that
+CI-16 also ran took 30 to 70 % longer in CI-19. Scratch runs at tt on the
+shared machine read 148 s for the landed cells' six power-up cases, and
+123 s for the first five of the new cells' cases plus about 50 s for the
+two power-down cases, and two model parts at tt took 107 and 160 s of
+analysis on the landed cells against 98 and 184 s on the new ones. How
+much of the rise is the machine and how much the new circuits is not
+known, since the landed commit was not run through CI again here. The fault_cal_msb time was
+not read because its folder lies below the faults' own run folder.
+`make offset-budget` (run OB-1) took 51.9 CPU-minutes and `make crossed`
+(run X-7) 70.0 CPU-minutes; neither runs in CI.
 
 ## 7. Files
 
