@@ -126,7 +126,13 @@ sample of CI-19 is a new draw against CI-16's (buffer_offset 0.892 to
 0.273 LSB at most there; the second draws SD-3 and SD-4 on commit 34193f4
 read 0.907 to 0.954 mV, 0.081 mV and 0.301 LSB). CI-19's buffer_offset of
 0.996 to 1.076 mV lies within about one standard error (16 % for 20 seeds)
-of those draws, and every margin row holds on it. Settling, the phase
+of those draws, and every margin row holds on it. A second draw of the
+new netlist at ss_cold, `signoff sim signoff/crudac.toml BENCH --corner
+ss_cold --seed 2` on the work tree of commit 6839927, holds both margin
+rows too: buffer_offset over seeds 20001 to 20020 reads 0.932 mV (run SD-5),
+and the model bench over parts 20001 to 20005 reads a largest drift of the
+offset difference of 0.069 mV, held INL of 0.275 LSB and dnl_kept of
+0.117 LSB (run SD-6). Settling, the phase
 margins and cal_step at tt, ss_cold and ss_hot read the same as CI-16
 within 0.3 %, and supply_current is 0.4 uA higher (the comparator's
 0.45 uA). cal_step at ff_hot reads 62.80 against 63.13 uV (-0.5 %); the
