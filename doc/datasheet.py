@@ -407,7 +407,8 @@ crudac: 10-bit trimmed setpoint DAC
 * 33-knot piecewise-linear trim through an 8-bit cal-DAC of 1/8 LSB steps,
   summed into the output amplifier, so DNL is kept
 * two-step resistor string with two tap buffers, monotonic by construction
-* output held at ground during power-up until a tap is selected
+* output held at ground during power-up until a tap is selected, with the
+  10 uA bias present as the supply rises
 * power-down pin: {standby:.2f} uA of supply at tt, wake-up to 0.5 mV within
   {wake:.1f} us
 * 1.7 to 1.9 V supply, -40 to 105 C, SKY130
@@ -441,7 +442,8 @@ pin          direction  function
 ===========  =========  ==========================================================
 vrefh        input      top reference, 0.712 V
 vrefl        input      bottom reference, 0.2 V
-ibias        input      bias current, 10 uA into the pin
+ibias        input      bias current, 10 uA into the pin, which must be present
+                        as the supply rises, or pd held high until it is
 sel0..sel32  input      coarse tap selects, taps k and k+1 high
 fsel0..4     input      fine tree address
 ftop         input      fine node 32 (odd segment, f = 0)
@@ -532,7 +534,12 @@ the corners. The rising step overshoots by {overshoot:.0f} mV at tt for about
 .. image:: datasheet_step.png
 
 During a 1 us supply ramp the output is held at ground, and it is released
-to the reset output (VREFL) once the supply detector has tripped.
+to the reset output (VREFL) once the supply detector has tripped. The hold
+needs the 10 uA bias present as the supply rises, or pd held high until the
+bias is present, because the supply detector and the hold's pull-up take
+their currents from that pin. With a bias that arrives or rises after the
+supply the hold fails, and VOUT rises well above the reset output before it
+settles there.
 
 .. image:: datasheet_powerup.png
 

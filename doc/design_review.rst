@@ -441,3 +441,10 @@ the run that covers it.
        share of the drift is at most 0.035 mV (design review of the plan,
        section 8), so the later two-temperature trim stays worth building.
      - Not run by the project; it bears on later work only.
+   * - 51
+     - A bias arriving after the supply lifts VOUT well above the reset
+       output.
+     - serious
+     - The pin table requires the bias as the supply rises, or pd high
+       until then.
+     - Runs now: ``powerup`` with pd high; late bias not run.

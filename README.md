@@ -28,7 +28,8 @@ The cells are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, one block a file. The output holds at ground
 from the first tenths of a volt of supply until the supply detector has
 tripped and a tap is selected, and then lets go of the output, the output
-amplifier and the tap buses in that order on one slow ramp, so VOUT stays at
+amplifier and the tap buses in that order on one slow ramp. With the 10 uA
+bias present as the supply rises, or pd held high until it is, VOUT stays at
 most 50 mV above the reset output while the supply or the host logic comes
 up, on a fast or a slow supply ramp, at every locked corner. The same hold
 serves power-down: with pd high the logic opens every select, the analog
