@@ -294,8 +294,8 @@ with nothing beside it: the system and Python packages took 6 s, the build
 26 s, and `make test` the rest (the Python tests 14 s, the core's
 configuration about 2.5 minutes beside the whole circuit's, whose spec
 check took 2612 s and its faults 406 s). Its user and system time was
-246.2 + 4.6 = 250.8 CPU-minutes, over the aim of 200 CPU-minutes and
-30 minutes; signoff/pending lists it. Run CI-20, a clean clone of commit
+246.2 + 4.6 = 250.8 CPU-minutes, over the aim of 120 CPU-minutes and
+20 minutes on 8 cores; signoff/pending lists it. Run CI-20, a clean clone of commit
 6839927 (docs only after CI-19), passed in 2819 s and 235.5 CPU-minutes
 with the second-draw runs SD-5 and SD-6 beside it for 16 minutes. Run CI-18 (commit 6387b82) took
 2940 s and 268.7 CPU-minutes and failed fault_pd_selects, whose copy kept
